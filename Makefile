@@ -3,14 +3,10 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
 
 LEAVES := ota ota_ctl ota_se bias rmos_quad c1_array clkgen
-# leaves with instance parameters are netlisted through their symbol, because
-# xschem writes parameter defaults only on a subcircuit that it expands
-PARAMETRIC := ota ota_se
-
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists values test typical signoff clean
-all: netlists values
+.PHONY: all setup netlists values lvs test typical signoff clean
+all: netlists values lvs
 
 # python packages that the measurements and tests import
 setup: build/setup.stamp
@@ -21,16 +17,22 @@ build/setup.stamp: requirements.txt
 
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+# every leaf is netlisted through its symbol, so that it keeps its .subckt
+# line and its parameter defaults; a schematic netlisted as the top comments
+# its .subckt line out
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(HOME)/.xschem build/xschem/wrap
-	@if echo " $(PARAMETRIC) " | grep -q " $* "; then \
-	  printf 'v {xschem version=3.4.5 file_version=1.2}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > build/xschem/wrap/$*.sch; \
-	  $(XSCHEM) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/xschem/wrap build/xschem/wrap/$*.sch; \
-	  sed -n '/^\.subckt $* /,/^\.ends/p' build/xschem/wrap/$*.spice > $@; \
-	else \
-	  $(XSCHEM) -o build/xschem $<; \
-	fi
-	@grep -qi '^\**\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+	@printf 'v {xschem version=3.4.5 file_version=1.2}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > build/xschem/wrap/$*.sch
+	$(XSCHEM) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/xschem/wrap build/xschem/wrap/$*.sch
+	@sed -n '/^\.subckt $* /,/^\.ends/p' build/xschem/wrap/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# slice1 as LVS reads it: the leaves it holds and its sizes in one file
+lvs: build/lvs/slice1.spice
+build/lvs/slice1.spice: spice/slice1.spice spice/values.spice build/xschem/ota.spice build/xschem/rmos_quad.spice
+	@mkdir -p build/lvs
+	{ cat build/xschem/ota.spice build/xschem/rmos_quad.spice spice/values.spice; \
+	  grep -v -e '^\.include' -e '^cw' spice/slice1.spice; } > $@
 
 # spice/values.spice is committed; it must be what the design script writes
 values: build/values.spice

@@ -1,15 +1,17 @@
 * tone: whole circuit, 100 kHz at 0.8 Vpp differential output
 .include "benches/chip.spice"
 
-* source: 2 x 100 ohm around the vcm pin
+* source: 2 x 100 ohm around the vcm pin, driven a little above 0.8 Vpp so
+* that the output's fundamental reaches 0.8 Vpp at every corner
 ecm cms 0 vcm 0 1
-vsigp sp cms sin(0 0.2 100k)
-vsign sn cms sin(0 -0.2 100k)
+vsigp sp cms sin(0 0.206 100k)
+vsign sn cms sin(0 -0.206 100k)
 rsp sp vinp 100
 rsn sn vinn 100
 
 .control
 save v(voutp) v(voutn) v(xdut.vcp) v(xdut.vcn) v(iref) v(vdd) i(vdd)
++ v(xdut.xmp) v(xdut.xmn) v(xdut.vrefp) v(xdut.vrefn)
 + v(xdut.xfilter.xslice1.x1p) v(xdut.xfilter.xslice1.x1n)
 + v(xdut.xfilter.xint2.x2p) v(xdut.xfilter.xint2.x2n)
 + v(xdut.xfilter.xint3.x3p) v(xdut.xfilter.xint3.x3n)
@@ -32,6 +34,13 @@ meas tran vcn_v avg v(xdut.vcn) from=50u to=60u
 let x1_swing_mv = x1_pp * 500
 let x2_swing_mv = x2_pp * 500
 let x3_swing_mv = x3_pp * 500
-print power_mw x1_swing_mv x2_swing_mv x3_swing_mv
+
+* the F loop's settled scale factor, dV over the replica's differential X
+let xmd = v(xdut.xmp) - v(xdut.xmn)
+let refd = v(xdut.vrefp) - v(xdut.vrefn)
+meas tran xm_v avg xmd from=50u to=60u
+meas tran ref_v avg refd from=50u to=60u
+let fm = ref_v / xm_v
+print power_mw x1_swing_mv x2_swing_mv x3_swing_mv fm
 .endc
 .end

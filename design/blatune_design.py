@@ -38,7 +38,12 @@ SOURCE_OHM = 100.0  # each side of the specified driver
 # at tt) and cancels most of it. INT1's zero sits higher, because there the
 # resistor and the op amp's input capacitance put a pole inside the op amp's
 # loop that cost 15 degrees of margin with the zero at the crossover.
+# The resistor is a triode nfet_01v8 on vcp, fingers of the quad's unit
+# device, so its conductance is a multiple of Gp and tracks 1/Req: the zero
+# then stays at a fixed multiple of the corner, where a poly resistor would
+# move it with the res and cap corners.
 LEAD_ZERO_HZ = (40e6, 21e6, 21e6)
+UNIT_WIDTH_UM = 2.5
 
 # What remains of the op amps' excess phase and of the master's sampled and
 # replica errors at tt is absorbed by the integrating capacitors. The factor
@@ -50,12 +55,14 @@ CORNER_CORRECTION = 0.995
 # kit passives at tt, 27 C, fitted to the kit's models
 RES_HEAD_OHM = 278.0  # res_high_po_1p41: R = head + slope * L
 RES_SLOPE_OHM_PER_UM = 230.3
-LEAD_HEAD_OHM = 72.8  # res_high_po_5p73, for the small phase-lead resistors
-LEAD_SLOPE_OHM_PER_UM = 56.64
 MIM_F_PER_UM2 = 2.0e-15  # cap_mim_m3_1: C = area * W * L + edge * (W + L)
 MIM_F_PER_UM = 0.3e-15
 
 NAMES = ("int1", "int2", "int3")
+
+# drawn integrators hold each capacitor as four quarters, because the kit's
+# MIM generator draws at most 30 um a side
+QUARTERED = ("int1",)
 
 
 def ladder_states(frequency_hz):
@@ -112,6 +119,7 @@ def design():
     rm_ohm = (F_MASTER - 1) / master_siemens
     c1_farad = ALPHA * master_siemens / (F_MASTER * FCLK)
 
+    device_siemens = ALPHA * 2 * UNIT_SIEMENS  # one vcp device at the planned alpha
     integrators = {}
     for name, units, zero in zip(NAMES, UNITS, LEAD_ZERO_HZ):
         quad_siemens = 2 * units * UNIT_SIEMENS
@@ -132,7 +140,7 @@ def design():
         integrators[name] = {
             "units": units,
             "cap": cap_farad * CORNER_CORRECTION,
-            "lead": 1 / (2 * math.pi * zero * cap_farad * CORNER_CORRECTION),
+            "lead": max(1, round(2 * math.pi * zero * cap_farad * CORNER_CORRECTION / device_siemens)),
             "quad": quad_siemens,
             "scale": scale,
             "fx": fx,
@@ -174,10 +182,6 @@ def res_length_um(ohm):
     return (ohm - RES_HEAD_OHM) / RES_SLOPE_OHM_PER_UM
 
 
-def lead_length_um(ohm):
-    return (ohm - LEAD_HEAD_OHM) / LEAD_SLOPE_OHM_PER_UM
-
-
 def mim_side_um(farad):
     """Side of a square cap_mim_m3_1 of the given capacitance."""
     area, edge = MIM_F_PER_UM2, MIM_F_PER_UM
@@ -195,7 +199,10 @@ def report(values, gains):
             lines.append(f"{name:6} {inp:5} {stage['tau'][inp] * 1e9:8.1f} {resistor / 1e3:8.3f} "
                          f"{stage['req'][inp] / full:7.3f} {stage['scale'][inp]:6.2f} {stage['fx']:6.3f} "
                          f"{stage['cap'] * 1e12:7.3f} {gains[name]:11.3f}")
-    lines.append("phase-lead resistors: " + ", ".join(f"{name} {values['integrators'][name]['lead']:.0f} ohm" for name in NAMES))
+    device_siemens = ALPHA * 2 * UNIT_SIEMENS
+    lines.append("phase-lead devices: " + ", ".join(
+        f"{name} {stage['lead']} fingers, zero {stage['lead'] * device_siemens / (2 * math.pi * stage['cap']) / 1e6:.1f} MHz"
+        for name, stage in values["integrators"].items()))
     lines.append(f"output offset gain, root sum of squares: {math.sqrt(sum(g * g for g in gains.values())):.3f}")
     return "\n".join(lines)
 
@@ -207,8 +214,12 @@ def spice(values):
         stage = values["integrators"][name]
         for inp, resistor in stage["resistors"].items():
             lines.append(f".param {name}_r{inp}_l={res_length_um(resistor):.3f}")
-        lines.append(f".param {name}_c_side={mim_side_um(stage['cap']):.3f}")
-        lines.append(f".param {name}_rlead_l={lead_length_um(stage['lead']):.3f}")
+        if name in QUARTERED:
+            lines.append(f".param {name}_c_quarter={mim_side_um(stage['cap'] / 4):.3f}")
+        else:
+            lines.append(f".param {name}_c_side={mim_side_um(stage['cap']):.3f}")
+        lines.append(f".param {name}_lead_nf={stage['lead']}")
+        lines.append(f".param {name}_lead_w={stage['lead'] * UNIT_WIDTH_UM:g}")
     return "\n".join(lines) + "\n"
 
 

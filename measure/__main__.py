@@ -22,6 +22,9 @@ def tone(args, folder):
     lines = [data["vcp"], data["vcn"]]
     return {
         "thd_dbc": thd.thd_dbc(time, data["out"], args.tone, start),
+        "h2_dbc": thd.harmonic_dbc(time, data["out"], args.tone, start, 2),
+        "h3_dbc": thd.harmonic_dbc(time, data["out"], args.tone, start, 3),
+        "out_vpp": thd.peak_to_peak(time, data["out"], args.tone, start),
         "startup_us": settle.startup(time, lines, args.enable, args.stop - 10e-6, args.stop) * 1e6,
         "gate_drift_mv": settle.worst(abs(settle.drift(time, line, start, args.stop)) for line in lines) * 1e3,
     }

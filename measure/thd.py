@@ -23,3 +23,16 @@ def thd_dbc(time, signal, frequency, start, periods=2):
         raise MeasureError("the fundamental is absent")
     power = sum(amplitudes[harmonic] ** 2 for harmonic in HARMONICS)
     return 10 * math.log10(max(power, 1e-30) / amplitudes[1] ** 2)
+
+
+def harmonic_dbc(time, signal, frequency, start, harmonic, periods=2):
+    """Level of one harmonic against the fundamental."""
+    amplitudes = harmonic_amplitudes(time, signal, frequency, start, periods)
+    if amplitudes[1] <= 0:
+        raise MeasureError("the fundamental is absent")
+    return 20 * math.log10(max(amplitudes[harmonic], 1e-30) / amplitudes[1])
+
+
+def peak_to_peak(time, signal, frequency, start, periods=2):
+    """Peak-to-peak amplitude of the fundamental."""
+    return 2 * harmonic_amplitudes(time, signal, frequency, start, periods)[1]

@@ -11,12 +11,16 @@ xry3n x2n y3n vss sky130_fd_pr__res_high_po_1p41 l={int2_ry3_l}
 
 xquad1 x2p x2n s2p s2n d2 vcp vcn vss rmos_quad
 
-* integrating capacitors, top plate toward the summing node, each with a
-* phase-lead resistor whose zero cancels the op amp's excess phase
+* integrating capacitors, top plate toward the summing node
 xcp s2lp y2p sky130_fd_pr__cap_mim_m3_1 w={int2_c_side} l={int2_c_side}
 xcn s2ln y2n sky130_fd_pr__cap_mim_m3_1 w={int2_c_side} l={int2_c_side}
-xrlp s2p s2lp vss sky130_fd_pr__res_high_po_5p73 l={int2_rlead_l}
-xrln s2n s2ln vss sky130_fd_pr__res_high_po_5p73 l={int2_rlead_l}
+
+* phase-lead devices: fingers of the quad's unit device on vcp, so that the
+* zero that cancels the op amp's excess phase follows the tuned corner
+xmlp s2p vcp s2lp vss sky130_fd_pr__nfet_01v8 w={int2_lead_w} l=1 nf={int2_lead_nf}
++ ad={int((int2_lead_nf+1)/2)*0.725} as={int((int2_lead_nf+2)/2)*0.725} pd={2*int((int2_lead_nf+1)/2)*2.79} ps={2*int((int2_lead_nf+2)/2)*2.79}
+xmln s2n vcp s2ln vss sky130_fd_pr__nfet_01v8 w={int2_lead_w} l=1 nf={int2_lead_nf}
++ ad={int((int2_lead_nf+1)/2)*0.725} as={int((int2_lead_nf+2)/2)*0.725} pd={2*int((int2_lead_nf+1)/2)*2.79} ps={2*int((int2_lead_nf+2)/2)*2.79}
 
 * reset: outputs and summing nodes pulled to vss, which empties the
 * capacitors; vcm is too weak a target against six output stages that start

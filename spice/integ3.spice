@@ -11,12 +11,16 @@ xry3n x3n y3n vss sky130_fd_pr__res_high_po_1p41 l={int3_ry3_l}
 
 xquad1 x3p x3n s3p s3n d3 vcp vcn vss rmos_quad
 
-* integrating capacitors, top plate toward the summing node, each with a
-* phase-lead resistor whose zero cancels the op amp's excess phase
+* integrating capacitors, top plate toward the summing node
 xcp s3lp y3p sky130_fd_pr__cap_mim_m3_1 w={int3_c_side} l={int3_c_side}
 xcn s3ln y3n sky130_fd_pr__cap_mim_m3_1 w={int3_c_side} l={int3_c_side}
-xrlp s3p s3lp vss sky130_fd_pr__res_high_po_5p73 l={int3_rlead_l}
-xrln s3n s3ln vss sky130_fd_pr__res_high_po_5p73 l={int3_rlead_l}
+
+* phase-lead devices: fingers of the quad's unit device on vcp, so that the
+* zero that cancels the op amp's excess phase follows the tuned corner
+xmlp s3p vcp s3lp vss sky130_fd_pr__nfet_01v8 w={int3_lead_w} l=1 nf={int3_lead_nf}
++ ad={int((int3_lead_nf+1)/2)*0.725} as={int((int3_lead_nf+2)/2)*0.725} pd={2*int((int3_lead_nf+1)/2)*2.79} ps={2*int((int3_lead_nf+2)/2)*2.79}
+xmln s3n vcp s3ln vss sky130_fd_pr__nfet_01v8 w={int3_lead_w} l=1 nf={int3_lead_nf}
++ ad={int((int3_lead_nf+1)/2)*0.725} as={int((int3_lead_nf+2)/2)*0.725} pd={2*int((int3_lead_nf+1)/2)*2.79} ps={2*int((int3_lead_nf+2)/2)*2.79}
 
 * reset: outputs and summing nodes pulled to vss, which empties the
 * capacitors; vcm is too weak a target against six output stages that start

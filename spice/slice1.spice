@@ -1,5 +1,6 @@
 * INT1 (damped, inputs vin, y1 and y2) with the master's replica quad and Rm,
 * which sit beside INT1's quad so that the two match
+.include "spice/values.spice"
 .subckt slice1 vinp vinn o1p o1n y1p y1n y2p y2n vcmr vrefp vrefn xmp xmn smp smn vcp vcn
 + rst nb1 nb2 pb1 pb2 zb vdd vss
 
@@ -18,12 +19,22 @@ xry2n x1n y2n vss sky130_fd_pr__res_high_po_1p41 l={int1_ry2_l}
 * tuning quad
 xquad1 x1p x1n s1p s1n d1 vcp vcn vss rmos_quad
 
-* integrating capacitors, top plate toward the summing node, each with a
-* phase-lead resistor whose zero cancels the op amp's excess phase
-xcp s1lp y1p sky130_fd_pr__cap_mim_m3_1 w={int1_c_side} l={int1_c_side}
-xcn s1ln y1n sky130_fd_pr__cap_mim_m3_1 w={int1_c_side} l={int1_c_side}
-xrlp s1p s1lp vss sky130_fd_pr__res_high_po_5p73 l={int1_rlead_l}
-xrln s1n s1ln vss sky130_fd_pr__res_high_po_5p73 l={int1_rlead_l}
+* integrating capacitors as quarters, top plate toward the summing node
+xcp1 s1lp y1p sky130_fd_pr__cap_mim_m3_1 w={int1_c_quarter} l={int1_c_quarter}
+xcp2 s1lp y1p sky130_fd_pr__cap_mim_m3_1 w={int1_c_quarter} l={int1_c_quarter}
+xcp3 s1lp y1p sky130_fd_pr__cap_mim_m3_1 w={int1_c_quarter} l={int1_c_quarter}
+xcp4 s1lp y1p sky130_fd_pr__cap_mim_m3_1 w={int1_c_quarter} l={int1_c_quarter}
+xcn1 s1ln y1n sky130_fd_pr__cap_mim_m3_1 w={int1_c_quarter} l={int1_c_quarter}
+xcn2 s1ln y1n sky130_fd_pr__cap_mim_m3_1 w={int1_c_quarter} l={int1_c_quarter}
+xcn3 s1ln y1n sky130_fd_pr__cap_mim_m3_1 w={int1_c_quarter} l={int1_c_quarter}
+xcn4 s1ln y1n sky130_fd_pr__cap_mim_m3_1 w={int1_c_quarter} l={int1_c_quarter}
+
+* phase-lead devices: fingers of the quad's unit device on vcp, so that the
+* zero that cancels the op amp's excess phase follows the tuned corner
+xmlp s1p vcp s1lp vss sky130_fd_pr__nfet_01v8 w={int1_lead_w} l=1 nf={int1_lead_nf}
++ ad={int((int1_lead_nf+1)/2)*0.725} as={int((int1_lead_nf+2)/2)*0.725} pd={2*int((int1_lead_nf+1)/2)*2.79} ps={2*int((int1_lead_nf+2)/2)*2.79}
+xmln s1n vcp s1ln vss sky130_fd_pr__nfet_01v8 w={int1_lead_w} l=1 nf={int1_lead_nf}
++ ad={int((int1_lead_nf+1)/2)*0.725} as={int((int1_lead_nf+2)/2)*0.725} pd={2*int((int1_lead_nf+1)/2)*2.79} ps={2*int((int1_lead_nf+2)/2)*2.79}
 
 * reset: outputs and summing nodes pulled to vss, which empties the
 * capacitors; vcm is too weak a target against six output stages that start

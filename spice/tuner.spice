@@ -19,10 +19,11 @@ xlad10 vocm vrefpt vss sky130_fd_pr__res_high_po_0p35 l=67.17
 xlad11 vstart vocm vss sky130_fd_pr__res_high_po_0p35 l=6.27
 xlad12 vdd vstart vss sky130_fd_pr__res_high_po_0p35 l=38.83
 
-* reference buffers
+* reference buffers; each output device (wo) is sized for the DC current
+* that its buffer delivers, vrefp about 11 uA out and vrefn as much in
 xbufc vcmr vcm vcmr vcm bco nb1 pb1 vdd vss ota_se ccw=70
-xbufp vrefpt vrefp vrefpt vrefp bpo nb1 pb1 vdd vss ota_se ccw=70
-xbufn vrefnt vrefn vrefnt vrefn bno nb1 pb1 vdd vss ota_se ccw=70
+xbufp vrefpt vrefp vrefpt vrefp bpo nb1 pb1 vdd vss ota_se ccw=70 wo=47
+xbufn vrefnt vrefn vrefnt vrefn bno nb1 pb1 vdd vss ota_se ccw=70 wo=99
 xdcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 xdrp vrefp vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 xdrn vrefn vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
@@ -47,11 +48,19 @@ xctl smn smp ctlop ctlon ctlref nb1 pb1 vdd vss ota_ctl
 xcip smp ctlp sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
 xcin smn ctln sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
 
-* F loop: (xmp - xmn) against (ftp - ftn) = dV/Fm, dominant pole on vgcm
-xfl xmp xmn ftn ftp flo nb1 pb1 vdd vss ota_se ccw=70
+* F loop: (xmp - xmn) against (ftp - ftn) = dV/Fm, dominant pole on vgcm.
+* Each pair compares one replica node with its own tap, so that both pairs sit
+* balanced; a pair across xmp and xmn would carry dV/Fm far outside its linear
+* range. The replica nodes reach the pairs through a low pass at 1.6 MHz,
+* because the pairs rectify the master's ripple at fclk and settle Fm low.
+xrfp xmp fxp vss sky130_fd_pr__res_high_po_0p35 l=108
+xrfn xmn fxn vss sky130_fd_pr__res_high_po_0p35 l=108
+xcfp fxp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfn fxn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xfl fxp ftp ftn fxn flo nb1 pb1 vdd vss ota_se ccw=70 wo=46
 
 * gate drivers: vcp = vgcm + vd/2, vcn = vgcm - vd/2, then the gate RC
-xgdp gpp gpn gpp gpn gpo nb1 pb1 vdd vss ota_se ccw=40
+xgdp gpp gpn gpp gpn gpo nb1 pb1 vdd vss ota_se ccw=40 wo=57
 xrpa gpp vgcm vss sky130_fd_pr__res_high_po_0p35 l=200.04
 xrpb gpp ctlp vss sky130_fd_pr__res_high_po_0p35 l=401.04
 xrpc gpp vss vss sky130_fd_pr__res_high_po_0p35 l=75.42
@@ -61,7 +70,7 @@ xrpf gpn vss vss sky130_fd_pr__res_high_po_0p35 l=75.42
 xrpg vcp vcpd vss sky130_fd_pr__res_high_po_1p41 l=85.63
 xcgp vcp vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
-xgdn gnp gnn gnp gnn gno nb1 pb1 vdd vss ota_se ccw=40
+xgdn gnp gnn gnp gnn gno nb1 pb1 vdd vss ota_se ccw=40 wo=57
 xrna gnp vgcm vss sky130_fd_pr__res_high_po_0p35 l=200.04
 xrnb gnp ctln vss sky130_fd_pr__res_high_po_0p35 l=401.04
 xrnc gnp vss vss sky130_fd_pr__res_high_po_0p35 l=75.42

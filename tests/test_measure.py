@@ -66,6 +66,15 @@ def test_thd_counts_the_tenth_harmonic_but_not_the_clock():
     assert thd.thd_dbc(time, with_clock, TONE, 40e-6) == pytest.approx(-80, abs=0.05)
 
 
+def test_single_harmonics_and_amplitude():
+    time = uneven_time(60e-6)
+    phase = 2 * math.pi * TONE * time
+    signal = 0.41 * np.sin(phase) + 0.41e-3 * np.sin(2 * phase + 0.3) + 0.041e-3 * np.sin(3 * phase)
+    assert thd.harmonic_dbc(time, signal, TONE, 40e-6, 2) == pytest.approx(-60, abs=0.05)
+    assert thd.harmonic_dbc(time, signal, TONE, 40e-6, 3) == pytest.approx(-80, abs=0.05)
+    assert thd.peak_to_peak(time, signal, TONE, 40e-6) == pytest.approx(0.82, rel=1e-3)
+
+
 def test_thd_window_outside_the_run_fails():
     time = uneven_time(50e-6)
     with pytest.raises(MeasureError, match="not inside"):

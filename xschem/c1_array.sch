@@ -8,10 +8,10 @@ T {every capacitor has c0 on top, the summing-node side,
 and the trim switches are on the bottom plates} -200 -480 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} -200 30 0 0 {name=p2 lab=bot}
-C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=t0}
-C {devices/ipin.sym} -200 90 0 0 {name=p4 lab=t1}
-C {devices/ipin.sym} -200 120 0 0 {name=p5 lab=t2}
-C {devices/ipin.sym} -200 150 0 0 {name=p6 lab=t3}
+C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=t0}
+C {devices/iopin.sym} -200 90 0 0 {name=p4 lab=t1}
+C {devices/iopin.sym} -200 120 0 0 {name=p5 lab=t2}
+C {devices/iopin.sym} -200 150 0 0 {name=p6 lab=t3}
 C {devices/iopin.sym} -200 180 0 0 {name=p7 lab=vss}
 T {base unit, eight
 make cbase 4.13 pf} -40 -380 0 0 0.2 0.2 {}

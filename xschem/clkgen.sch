@@ -17,10 +17,10 @@ gives 1.0 ns at ff_hot} 940 -80 0 0 0.2 0.2 {}
 T {fed from the loaded phi2} 740 150 0 0 0.2 0.2 {}
 T {second delay, one alone
 gives 1.0 ns at ff_hot} 940 120 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=clk}
-C {devices/ipin.sym} -300 30 0 0 {name=p2 lab=en}
-C {devices/opin.sym} -300 60 0 0 {name=p3 lab=phi1}
-C {devices/opin.sym} -300 90 0 0 {name=p4 lab=phi2}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=clk}
+C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=en}
+C {devices/iopin.sym} -300 60 0 0 {name=p3 lab=phi1}
+C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=phi2}
 C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 150 0 0 {name=p6 lab=vss}
 C {sky130_stdcells/dfrbp_1.sym} 0 200 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }

@@ -33,8 +33,9 @@ T {nulling resistor, about 10 k} 3230 295 0 0 0.15 0.15 {}
 T {nulling resistor, about 10 k} 3480 295 0 0 0.15 0.15 {}
 T {miller cap, about 1.8 pf} 3730 295 0 0 0.15 0.15 {}
 T {miller cap, about 1.8 pf} 3980 295 0 0 0.15 0.15 {}
-T {cross cap, about 0.8 pf} 4230 295 0 0 0.15 0.15 {}
-T {cross cap, about 0.8 pf} 4480 295 0 0 0.15 0.15 {}
+T {cross cap z2 to outp, about 0.8 pf: against c3 in the
+differential loop (wider gbw), with it in the cm loop} 4230 295 0 0 0.15 0.15 {}
+T {cross cap z1 to outn, as c5 for the other side} 4480 295 0 0 0.15 0.15 {}
 T {the cross caps subtract from the miller cap in the differential loop and add to it in the common-mode loop, which lets the cmfb pair be strong (small output common-mode error) and still stable} 3730 330 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -170 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -400 -140 0 0 {name=p2 lab=inn}

@@ -13,7 +13,9 @@ T {pair 2, as m3} 480 -155 0 0 0.15 0.15 {}
 T {pair 2, as m4} 730 -155 0 0 0.15 0.15 {}
 T {mirror diode, lvt keeps x low} -20 95 0 0 0.15 0.15 {}
 T {mirror output, as m7} 230 95 0 0 0.15 0.15 {}
-T {output device, three units at the density of m7 (30 ua)} 480 95 0 0 0.15 0.15 {}
+T {output device, wo sized per instance so that it runs at the density of m7
+with its load's dc current, which would otherwise show as input offset
+through the low first-stage gain} 480 95 0 0 0.15 0.15 {}
 T {output source, three pb1 units} 480 -355 0 0 0.15 0.15 {}
 T {nulling resistor, about 5 k} 1280 95 0 0 0.15 0.15 {}
 T {miller cap, ccw um square} 1530 95 0 0 0.15 0.15 {}
@@ -172,7 +174,7 @@ C {devices/lab_pin.sym} 230 50 0 0 {name=l31 lab=y}
 C {devices/lab_pin.sym} 270 50 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 50 0 0 {name=M9
 L=3
-W=72
+W=\{wo\}
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

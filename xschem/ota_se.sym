@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname ccw=@ccw"
-template="name=x1 ccw=70"
+format="@name @pinlist @symname ccw=@ccw wo=@wo"
+template="name=x1 ccw=70 wo=72"
 }
 V {}
 S {}
@@ -39,4 +39,4 @@ T {vdd} -35 -115 0 0 0.15 0.15 {}
 T {vss} -35 105 0 0 0.15 0.15 {}
 T {@symname} -60 -10 0 0 0.2 0.2 {}
 T {@name} 20 -60 0 0 0.2 0.2 {}
-T {ccw=@ccw} 20 50 0 0 0.15 0.15 {}
+T {ccw=@ccw wo=@wo} 20 50 0 0 0.15 0.15 {}
