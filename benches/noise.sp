@@ -2,38 +2,58 @@
 * settled gate voltages gives its output noise from .noise with the clock stopped
 .include "benches/chip.spice"
 
-xnf nfinp nfinn nfop nfon ny1p ny1n ny1p ny1n ny2p ny2n ny2p ny2n nfop nfon
-+ ncm nrp nrn nxmp nxmn ncm ncm ngp ngn 0 nnb1 nnb2 npb1 npb2 nzb vdd 0 filter
-xnb niref vdd nnb1 nnb2 npb1 npb2 nzb nbias_ok vdd 0 bias
+.include "benches/copy_filter.spice"
 
 * the chip's own input at rest
 rsp vinp vcm 100
 rsn vinn vcm 100
 
-* the copy: its own bias, ideal references, gate lines set after settling
-inref aux niref dc 10u
-vncm ncm 0 {0.28 * vdd}
-vrp nrp ncm 0.15
-vrn ncm nrn 0.15
-vgp ngp 0 1.4
-vgn ngn 0 1.4
-vns nsp ncm dc 0 ac 1
-ensn nsn ncm nsp ncm -1
-rnsp nsp nfinp 100
-rnsn nsn nfinn 100
-cnlp nfop 0 2p
-cnln nfon 0 2p
-rnlp nfop ncm 50k
-rnln nfon ncm 50k
+* the master's replica and a slave quad at the settled gates: Rm and a quad,
+* summing nodes held at vcm, driven at the master's dV and at 1 mV
+vlp lrp ncm 0.15
+vln ncm lrn 0.15
+xrlp lxp lrp 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}
+xrln lxn lrn 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}
+xql lxp lxn lsp lsn ldump ngp ngn 0 rmos_quad
+vlsp lsp ncm 0
+vlsn lsn ncm 0
+vsp srp ncm 0.5m
+vsn ncm srn 0.5m
+xrsp sxp srp 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}
+xrsn sxn srn 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}
+xqs sxp sxn ssp ssn sdump ngp ngn 0 rmos_quad
+vssp ssp ncm 0
+vssn ssn ncm 0
+
+* C1 at the nominal code, from its admittance at 1 MHz
+xc1 c1t c1b 0 0 0 vdd 0 c1_array
+vc1t c1t 0 0
+vc1b c1b 0 dc 0 ac 1
 
 .control
-save v(xdut.vcp) v(xdut.vcn)
+save v(xdut.vcp) v(xdut.vcn) v(xdut.vrefp) v(xdut.vrefn)
 tran 5n 30u
 meas tran vcp_v avg v(xdut.vcp) from=25u to=30u
 meas tran vcn_v avg v(xdut.vcn) from=25u to=30u
+meas tran dv_v avg v(xdut.vrefp, xdut.vrefn) from=25u to=30u
 alter vgp = $&vcp_v
 alter vgn = $&vcn_v
+let half = dv_v / 2
+alter vlp = $&half
+alter vln = $&half
 save all
+
+* master and replica against slave, at the settled gates
+set settled = $curplot
+op
+set dc = $curplot
+let req_replica = {$settled}.dv_v / (i(vlsp) - i(vlsn))
+let req_slave = 1e-3 / (i(vssp) - i(vssn))
+ac lin 1 1e6 1e6
+let c1_pf = abs(imag(i(vc1t))) / (2 * pi * 1e6) * 1e12
+let req_master_error_pct = ({$dc}.req_replica * 8e6 * c1_pf * 1e-12 - 1) * 100
+let slave_over_replica_pct = ({$dc}.req_slave / {$dc}.req_replica - 1) * 100
+print c1_pf req_master_error_pct slave_over_replica_pct
 noise v(nfop, nfon) vns dec 20 100 100meg
 setplot noise2
 let noise_uv = onoise_total * 1e6

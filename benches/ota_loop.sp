@@ -11,12 +11,31 @@ vaux aux 0 {vdd}
 iiref aux iref dc 10u
 riref aux iref 10meg
 vcm vcm 0 {0.28 * vdd}
-* the op amps' common-mode reference, which carries the common-mode probe
-vcmr vcmr vcm dc 0 ac 0
+* the op amps' common-mode reference, which carries the common-mode probe and,
+* in the transient, a 10 mV step
+vcmr vcmr vcm dc 0 ac 0 pwl(0 0 1u 0 1.001u 10m)
 vrp vrefp vcm 0.15
 vrn vcm vrefn 0.15
-vcp vcp 0 {vdd - 0.15}
-vcn vcn 0 {vdd - 0.55}
+
+vcp vcp 0 1.4
+vcn vcn 0 1.4
+
+* gate lines tuned to a given alpha, from a copy of the replica (Rm and a
+* quad) with ideal loops, because only the tuned state matters: the F loop's
+* condition (X+ - X- = dV/4) sets their common mode, and the share alpha of
+* Rm's current that reaches the summing nodes sets their difference
+vrmp vrefp rmp 0
+vrmn vrefn rmn 0
+xrqp qxp rmp 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}
+xrqn qxn rmn 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}
+xqq qxp qxn qsp qsn qdump qcp qcn 0 rmos_quad
+vqsp qsp vcm 0
+vqsn qsn vcm 0
+valpha alpha 0 0.3
+bgcm gcm 0 v = 1.4 + 1e3 * (v(qxp, qxn) - v(vrefp, vrefn) / 4)
+bdiff diff 0 v = 1e6 * (v(alpha) * (i(vrmp) - i(vrmn)) - (i(vqsp) - i(vqsn)))
+bcp qcp 0 v = min(v(vdd), max(0.6, v(gcm) + v(diff) / 2))
+bcn qcn 0 v = min(v(vdd), max(0.6, v(gcm) - v(diff) / 2))
 
 * source and load as in the whole-circuit benches
 rsp vinp vcm 100
@@ -43,19 +62,19 @@ izp3 0 yp3 dc 0 ac 0
 izn3 0 yn3 dc 0 ac 0
 
 .control
-op
-let top = v(vdd) - 0.15
-let low = v(vdd) - 0.55
-set top = "$&top"
-set low = "$&low"
 set pm = 360
 set cmpm = 360
+set cmest = 360
 
-foreach gates 1 2
-  if $gates eq 2
-    alter vcp = $low
-    alter vcn = $top
-  end
+* both ends of the tuning range of alpha
+foreach target 0.3 0.75
+  alter valpha dc = $target
+  op
+  let gate_p = v(qcp)
+  let gate_n = v(qcn)
+  echo alpha $target: vcp $&gate_p V, vcn $&gate_n V
+  alter vcp dc = $&gate_p
+  alter vcn dc = $&gate_n
 
   * differential loops
   foreach stage 1 2 3
@@ -87,7 +106,7 @@ foreach gates 1 2
     if phase gt 0
       let margin = phase * 180 / pi - 180
     end
-    echo differential margin of stage $stage, gates $gates: $&margin
+    echo differential margin of stage $stage, alpha $target: $&margin
     if margin lt $pm
       set pm = "$&margin"
     end
@@ -107,13 +126,34 @@ foreach gates 1 2
     if phase gt 0
       let margin = phase * 180 / pi - 180
     end
-    echo common-mode margin of stage $stage, gates $gates: $&margin
+    echo common-mode margin of stage $stage, alpha $target: $&margin
     if margin lt $cmpm
       set cmpm = "$&margin"
+    end
+  end
+
+  * common-mode step: overshoot of each output common mode, read as the
+  * margin of a two-pole loop (an estimate)
+  tran 1n 3u
+  foreach stage 1 2 3
+    let cm = (v(op$stage) + v(on$stage)) / 2
+    meas tran cm_start find cm at=0.99u
+    meas tran cm_end avg cm from=2.5u to=3u
+    meas tran cm_peak max cm from=1u to=2.5u
+    let over = (cm_peak - cm_end) / (cm_end - cm_start)
+    let damping = 1
+    if over gt 1e-4
+      let damping = -ln(over) / sqrt(pi^2 + ln(over)^2)
+    end
+    let estimate = atan(2 * damping / sqrt(sqrt(1 + 4 * damping^4) - 2 * damping^2)) * 180 / pi
+    echo common-mode step of stage $stage, alpha $target: overshoot $&over, margin about $&estimate deg
+    if estimate lt $cmest
+      set cmest = "$&estimate"
     end
   end
 end
 echo pm_deg = $pm
 echo cm_pm_deg = $cmpm
+echo cm_pm_estimate_deg = $cmest
 .endc
 .end

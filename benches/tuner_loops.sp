@@ -10,7 +10,8 @@ xs vci vci o1p o1n o1p o1n vci vci vci bs2 bs3 xmp xmn smp smn bd2p bd2n
 + 0 nb1 nb2 pb1 pb2 zb vdd 0 slice1
 xb iref vdd nb1 nb2 pb1 pb2 zb bias_ok vdd 0 bias
 
-* supplies; clk held low leaves phi1 high, so C1 only sits at bs1
+* supplies; clk held low leaves phi2 high, so the DC state is held on phi2,
+* with each C1 array between its summing node and its reference
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 iiref aux iref dc 10u
@@ -39,7 +40,7 @@ cgl8 bd2n 0 100f
 * drivers, the F loop), d1 the master op amp, d2 the gate lines (the Req loop).
 * The master op amp's common-mode loop closes inside it, so it is taken from
 * its reference's transfer H to the output common mode, T = H / (1 - H).
-vref ctlref vocm dc 0 ac 0
+vref ctlref vocm dc 0 ac 0 pwl(0 0 1u 0 1.001u 10m)
 vzs1 bs1 as1 dc 0 ac 0
 izs1 0 bs1 dc 0 ac 0
 vzs2 bs2 as2 dc 0 ac 0
@@ -143,6 +144,20 @@ echo loop d1 common mode crosses at $&crossing Hz, margin $&margin deg
 if margin lt $least
   set least = "$&margin"
 end
+
+* master op amp, common-mode step read as the margin of a two-pole loop
+tran 1n 3u
+let cm = (v(ad1p) + v(ad1n)) / 2
+meas tran cm_start find cm at=0.99u
+meas tran cm_end avg cm from=2.5u to=3u
+meas tran cm_peak max cm from=1u to=2.5u
+let over = (cm_peak - cm_end) / (cm_end - cm_start)
+let damping = 1
+if over gt 1e-4
+  let damping = -ln(over) / sqrt(pi^2 + ln(over)^2)
+end
+let cm_pm_estimate_deg = atan(2 * damping / sqrt(sqrt(1 + 4 * damping^4) - 2 * damping^2)) * 180 / pi
+print cm_pm_estimate_deg
 
 echo pm_min_deg = $least
 .endc

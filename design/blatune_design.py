@@ -46,11 +46,10 @@ LEAD_ZERO_HZ = (40e6, 21e6, 21e6)
 UNIT_WIDTH_UM = 2.5
 
 # What remains of the op amps' excess phase and of the master's sampled and
-# replica errors at tt is absorbed by the integrating capacitors. The factor
-# puts the -3 dB point 1% above 500 kHz at tt on the schematic, which halves
-# the largest deviation from the Bessel magnitude up to 1 MHz against a corner
-# set exactly, because the remaining excess phase still sharpens the knee.
-CORNER_CORRECTION = 0.995
+# replica errors is absorbed by the integrating capacitors. The factor centres
+# the -3 dB point between tt, ss_cold and ff_hot on the schematic (response
+# bench), which leaves tt and ss_cold about 0.6% low and ff_hot as much high.
+CORNER_CORRECTION = 1.016
 
 # kit passives at tt, 27 C, fitted to the kit's models
 RES_HEAD_OHM = 278.0  # res_high_po_1p41: R = head + slope * L

@@ -48,6 +48,29 @@ def multitone(args, folder):
     }
 
 
+def step(args, folder):
+    data = read_wrdata(folder / args.file, ["vcp", "vcn"])
+    size, fraction = settle.overshoot(data["time"], data["vcp"] - data["vcn"], args.step, args.stop, args.span)
+    return {
+        "step_mv": size * 1e3,
+        "overshoot_pct": fraction * 100,
+        "pm_estimate_deg": settle.margin_from_overshoot(fraction),
+    }
+
+
+def ramp(args, folder):
+    data = read_wrdata(folder / args.file, ["rst", "nb1", "pb1", "vdd"])
+    time = data["time"]
+    supply = settle.settled_value(time, data["vdd"], args.stop - 10e-6, args.stop)
+    release = settle.last_fall(time, data["rst"], supply / 2)
+    ready = settle.startup(time, [data["nb1"], data["pb1"]], 0.0, args.stop - 10e-6, args.stop, tolerance=args.band)
+    return {
+        "reset_release_us": release * 1e6,
+        "bias_ready_us": ready * 1e6,
+        "reset_margin_us": (release - ready) * 1e6,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure", description=__doc__.split("\n")[0])
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -66,6 +89,19 @@ def main(argv=None):
     many.add_argument("--start", type=float, default=20e-6)
     many.add_argument("--stop", type=float, default=40e-6)
     many.set_defaults(work=multitone)
+
+    trim = benches.add_parser("step", help="overshoot of vcp - vcn after a trim step, and the margin it implies")
+    trim.add_argument("--file", default="trim_step.dat")
+    trim.add_argument("--step", type=float, default=12e-6, help="time of the trim change")
+    trim.add_argument("--stop", type=float, default=24e-6, help="end of the run")
+    trim.add_argument("--span", type=float, default=125e-9, help="ripple period to average over")
+    trim.set_defaults(work=step)
+
+    supply = benches.add_parser("ramp", help="reset release against the bias lines on a supply ramp")
+    supply.add_argument("--file", default="ramp.dat")
+    supply.add_argument("--stop", type=float, default=60e-6, help="end of the run")
+    supply.add_argument("--band", type=float, default=0.02, help="share of its final value that a bias line must be within")
+    supply.set_defaults(work=ramp)
 
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

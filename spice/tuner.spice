@@ -21,9 +21,9 @@ xlad12 vdd vstart vss sky130_fd_pr__res_high_po_0p35 l=38.83
 
 * reference buffers; each output device (wo) is sized for the DC current
 * that its buffer delivers, vrefp about 11 uA out and vrefn as much in
-xbufc vcmr vcm vcmr vcm bco nb1 pb1 vdd vss ota_se ccw=70
-xbufp vrefpt vrefp vrefpt vrefp bpo nb1 pb1 vdd vss ota_se ccw=70 wo=47
-xbufn vrefnt vrefn vrefnt vrefn bno nb1 pb1 vdd vss ota_se ccw=70 wo=99
+xbufc vcmr vcm vcmr vcm bco nb1 pb1 vdd vss ota_se ccw=90
+xbufp vrefpt vrefp vrefpt vrefp bpo nb1 pb1 vdd vss ota_se ccw=90 wo=47
+xbufn vrefnt vrefn vrefnt vrefn bno nb1 pb1 vdd vss ota_se ccw=90 wo=99
 xdcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 xdrp vrefp vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 xdrn vrefn vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
@@ -51,13 +51,8 @@ xcin smn ctln sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
 * F loop: (xmp - xmn) against (ftp - ftn) = dV/Fm, dominant pole on vgcm.
 * Each pair compares one replica node with its own tap, so that both pairs sit
 * balanced; a pair across xmp and xmn would carry dV/Fm far outside its linear
-* range. The replica nodes reach the pairs through a low pass at 1.6 MHz,
-* because the pairs rectify the master's ripple at fclk and settle Fm low.
-xrfp xmp fxp vss sky130_fd_pr__res_high_po_0p35 l=108
-xrfn xmn fxn vss sky130_fd_pr__res_high_po_0p35 l=108
-xcfp fxp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfn fxn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xfl fxp ftp ftn fxn flo nb1 pb1 vdd vss ota_se ccw=70 wo=46
+* range.
+xfl xmp ftp ftn xmn flo nb1 pb1 vdd vss ota_se ccw=70 wo=46
 
 * gate drivers: vcp = vgcm + vd/2, vcn = vgcm - vd/2, then the gate RC
 xgdp gpp gpn gpp gpn gpo nb1 pb1 vdd vss ota_se ccw=40 wo=57

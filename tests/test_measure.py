@@ -158,6 +158,62 @@ def test_worst_of_nothing_fails():
         settle.worst([])
 
 
+def second_order_step(time, start, damping, natural_hz, size):
+    """Step response of a two-pole loop, with ripple at the 8 MHz clock."""
+    t = np.clip(time - start, 0, None)
+    wn = 2 * math.pi * natural_hz
+    wd = wn * math.sqrt(1 - damping**2)
+    response = 1 - np.exp(-damping * wn * t) * (np.cos(wd * t) + damping / math.sqrt(1 - damping**2) * np.sin(wd * t))
+    return 0.01 + size * response + 3e-3 * np.sin(2 * math.pi * 8e6 * time)
+
+
+@pytest.mark.parametrize("size", [12e-3, -12e-3])
+def test_overshoot_of_a_known_loop_in_either_direction(size):
+    time = uneven_time(24e-6, step=2e-9)
+    damping = 0.4
+    expected = math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+    found_size, fraction = settle.overshoot(time, second_order_step(time, 12e-6, damping, 300e3, size), 12e-6, 24e-6, 125e-9)
+    assert found_size == pytest.approx(size, rel=0.02)
+    assert fraction == pytest.approx(expected, rel=0.05)
+
+
+def test_margin_from_overshoot():
+    assert settle.margin_from_overshoot(0.0) == pytest.approx(76.3, abs=0.1)
+    assert settle.margin_from_overshoot(0.254) == pytest.approx(43.1, abs=0.3)
+    assert settle.margin_from_overshoot(0.046) < settle.margin_from_overshoot(0.0)
+    assert settle.margin_from_overshoot(0.046) > settle.margin_from_overshoot(0.254)
+
+
+def test_step_that_does_not_move_fails():
+    time = uneven_time(24e-6)
+    with pytest.raises(MeasureError, match="does not move"):
+        settle.overshoot(time, np.full_like(time, 1.4), 12e-6, 24e-6, 125e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_reset_margin_on_a_ramp(tmp_path, monkeypatch, capsys, order):
+    time = np.linspace(0, 60e-6, 60001)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.62
+    slow = 0.72 * (1 - np.exp(-np.clip(time - 4e-6, 0, None) / 2e-6))
+    fast = supply - 0.95 * (1 - np.exp(-np.clip(time - 3e-6, 0, None) / 1e-6)) * (supply > 0.95)
+    reset = np.where(time < 17e-6, supply, 0.0)
+    lines = (slow, fast) if order == 0 else (fast, slow)
+    write_wrdata(tmp_path / "ramp.dat", time, reset, *lines, supply)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["ramp"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["reset_release_us"]) == pytest.approx(17, abs=0.01)
+    ready = max(4 + 2 * math.log(1 / 0.02), 10.0)
+    assert float(printed["bias_ready_us"]) == pytest.approx(ready, abs=0.05)
+    assert float(printed["reset_margin_us"]) == pytest.approx(17 - ready, abs=0.05)
+
+
+def test_signal_that_never_falls_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="never falls"):
+        settle.last_fall(time, time * 1e6, 0.5)
+
+
 # input files
 
 def test_missing_file_fails(tmp_path):

@@ -1,0 +1,15 @@
+* trim_step: whole circuit settled, then trim steps from 1000 to 1001 on a rising clock edge
+.include "benches/chip.spice"
+
+rsp vinp vcm 100
+rsn vinn vcm 100
+
+.control
+let high = @vdd[dc]
+set high = "$&high"
+alter @vt0[pwl] = [ 0 0 12e-6 0 12.001e-6 $high ]
+save v(xdut.vcp) v(xdut.vcn)
+tran 5n 24u
+wrdata trim_step.dat v(xdut.vcp) v(xdut.vcn)
+.endc
+.end
