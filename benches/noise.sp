@@ -35,7 +35,8 @@ save v(xdut.vcp) v(xdut.vcn) v(xdut.vrefp) v(xdut.vrefn)
 tran 5n 30u
 meas tran vcp_v avg v(xdut.vcp) from=25u to=30u
 meas tran vcn_v avg v(xdut.vcn) from=25u to=30u
-meas tran dv_v avg v(xdut.vrefp, xdut.vrefn) from=25u to=30u
+let refd = v(xdut.vrefp) - v(xdut.vrefn)
+meas tran dv_v avg refd from=25u to=30u
 alter vgp = $&vcp_v
 alter vgn = $&vcn_v
 let half = dv_v / 2

@@ -13,6 +13,7 @@ meas tran vcp_v avg v(xdut.vcp) from=15u to=20u
 meas tran vcn_v avg v(xdut.vcn) from=15u to=20u
 alter vgp = $&vcp_v
 alter vgn = $&vcn_v
+save all
 
 * the pair's thresholds are set 1 mV apart one way, then the other, 2 mV of
 * offset in all; delvto also carries the kit's process shift, which both

@@ -17,25 +17,7 @@ vcmr vcmr vcm dc 0 ac 0 pwl(0 0 1u 0 1.001u 10m)
 vrp vrefp vcm 0.15
 vrn vcm vrefn 0.15
 
-vcp vcp 0 1.4
-vcn vcn 0 1.4
-
-* gate lines tuned to a given alpha, from a copy of the replica (Rm and a
-* quad) with ideal loops, because only the tuned state matters: the F loop's
-* condition (X+ - X- = dV/4) sets their common mode, and the share alpha of
-* Rm's current that reaches the summing nodes sets their difference
-vrmp vrefp rmp 0
-vrmn vrefn rmn 0
-xrqp qxp rmp 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}
-xrqn qxn rmn 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}
-xqq qxp qxn qsp qsn qdump qcp qcn 0 rmos_quad
-vqsp qsp vcm 0
-vqsn qsn vcm 0
-valpha alpha 0 0.3
-bgcm gcm 0 v = 1.4 + 1e3 * (v(qxp, qxn) - v(vrefp, vrefn) / 4)
-bdiff diff 0 v = 1e6 * (v(alpha) * (i(vrmp) - i(vrmn)) - (i(vqsp) - i(vqsn)))
-bcp qcp 0 v = min(v(vdd), max(0.6, v(gcm) + v(diff) / 2))
-bcn qcn 0 v = min(v(vdd), max(0.6, v(gcm) - v(diff) / 2))
+.include "benches/tuned_gates.spice"
 
 * source and load as in the whole-circuit benches
 rsp vinp vcm 100
@@ -68,6 +50,7 @@ set cmest = 360
 
 * both ends of the tuning range of alpha
 foreach target 0.3 0.75
+  alter vsolve dc = 1
   alter valpha dc = $target
   op
   let gate_p = v(qcp)
@@ -75,6 +58,7 @@ foreach target 0.3 0.75
   echo alpha $target: vcp $&gate_p V, vcn $&gate_n V
   alter vcp dc = $&gate_p
   alter vcn dc = $&gate_n
+  alter vsolve dc = 0
 
   * differential loops
   foreach stage 1 2 3

@@ -22,8 +22,8 @@ vcm vcm 0 {0.28 * vdd}
 vcmr vcmr vcm 0
 vrp vrefp vcm 0.15
 vrn vcm vrefn 0.15
-vcp vcp 0 {vdd - 0.15}
-vcn vcn 0 {vdd - 0.55}
+
+.include "benches/tuned_gates.spice"
 
 * source and load as in the whole-circuit benches
 rsp vinp vcm 100
@@ -40,19 +40,18 @@ izp 0 yp1 dc 0 ac 0
 izn 0 yn1 dc 0 ac 0
 
 .control
-op
-let low = v(vdd) - 0.55
-let top = v(vdd) - 0.15
-set low = "$&low"
-set top = "$&top"
 set pm = 360
 
-* both ends of the gate range
-foreach gates 1 2
-  if $gates eq 2
-    alter vcp = $low
-    alter vcn = $top
-  end
+* both ends of the tuning range of alpha
+foreach target 0.3 0.75
+  alter vsolve dc = 1
+  alter valpha dc = $target
+  op
+  let gate_p = v(qcp)
+  let gate_n = v(qcn)
+  alter vcp dc = $&gate_p
+  alter vcn dc = $&gate_n
+  alter vsolve dc = 0
 
   alter vzp acmag = 1
   alter vzn acmag = 1
@@ -83,7 +82,7 @@ foreach gates 1 2
   if phase gt 0
     let margin = phase * 180 / pi - 180
   end
-  echo INT1 crosses at $&crossing Hz with gates $gates, margin $&margin deg
+  echo INT1 crosses at $&crossing Hz at alpha $target, margin $&margin deg
   if margin lt $pm
     set pm = "$&margin"
   end

@@ -32,24 +32,25 @@ UNITS = (1, 1, 1)  # whole quads in INT1, INT2, INT3
 F_LEAST = 4.0  # per-input scale factor of the input with the smallest Req
 SOURCE_OHM = 100.0  # each side of the specified driver
 
-# Each op amp's excess phase, about f / crossover, sharpens the ladder and
-# lifts its corner; a resistor in series with each integrating capacitor puts
-# a zero near the crossover of that op amp's loop in its integrator (ota_loop
-# at tt) and cancels most of it. INT1's zero sits higher, because there the
-# resistor and the op amp's input capacitance put a pole inside the op amp's
-# loop that cost 15 degrees of margin with the zero at the crossover.
+# Each op amp's excess phase, about f / crossover, sharpens the ladder's knee
+# and lifts its corner; a resistor in series with each integrating capacitor
+# puts a zero in each integrator that cancels most of it. The zeros are set by
+# the response's shape at 1 MHz against the op amps' margins at alpha 0.3
+# (ota_loop), where the resistor and the op amp's input capacitance put a pole
+# into the op amp's own loop.
 # The resistor is a triode nfet_01v8 on vcp, fingers of the quad's unit
 # device, so its conductance is a multiple of Gp and tracks 1/Req: the zero
 # then stays at a fixed multiple of the corner, where a poly resistor would
 # move it with the res and cap corners.
-LEAD_ZERO_HZ = (40e6, 21e6, 21e6)
+LEAD_ZERO_HZ = (30e6, 12e6, 11e6)
 UNIT_WIDTH_UM = 2.5
 
 # What remains of the op amps' excess phase and of the master's sampled and
-# replica errors is absorbed by the integrating capacitors. The factor centres
-# the -3 dB point between tt, ss_cold and ff_hot on the schematic (response
-# bench), which leaves tt and ss_cold about 0.6% low and ff_hot as much high.
-CORNER_CORRECTION = 1.016
+# replica errors is absorbed by the integrating capacitors. The factor puts
+# the -3 dB point of the response bench near 500 kHz at tt, a little high,
+# where the remaining sharpening of the knee costs least against the Bessel
+# magnitude up to 1 MHz.
+CORNER_CORRECTION = 0.981
 
 # kit passives at tt, 27 C, fitted to the kit's models
 RES_HEAD_OHM = 278.0  # res_high_po_1p41: R = head + slope * L

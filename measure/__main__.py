@@ -63,7 +63,9 @@ def ramp(args, folder):
     time = data["time"]
     supply = settle.settled_value(time, data["vdd"], args.stop - 10e-6, args.stop)
     release = settle.last_fall(time, data["rst"], supply / 2)
-    ready = settle.startup(time, [data["nb1"], data["pb1"]], 0.0, args.stop - 10e-6, args.stop, tolerance=args.band)
+    # pb1 is held against vdd, so its source-gate voltage is what settles
+    lines = [data["nb1"], data["vdd"] - data["pb1"]]
+    ready = settle.startup(time, lines, 0.0, args.stop - 10e-6, args.stop, tolerance=args.band)
     return {
         "reset_release_us": release * 1e6,
         "bias_ready_us": ready * 1e6,
@@ -100,7 +102,7 @@ def main(argv=None):
     supply = benches.add_parser("ramp", help="reset release against the bias lines on a supply ramp")
     supply.add_argument("--file", default="ramp.dat")
     supply.add_argument("--stop", type=float, default=60e-6, help="end of the run")
-    supply.add_argument("--band", type=float, default=0.02, help="share of its final value that a bias line must be within")
+    supply.add_argument("--band", type=float, default=0.02, help="share of its final value that nb1 and vdd - pb1 must be within")
     supply.set_defaults(work=ramp)
 
     args = parser.parse_args(argv)

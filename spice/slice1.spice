@@ -49,12 +49,4 @@ xmrsn s1n rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xrmp xmp vrefp vss sky130_fd_pr__res_high_po_1p41 l={rm_l}
 xrmn xmn vrefn vss sky130_fd_pr__res_high_po_1p41 l={rm_l}
 xquadm xmp xmn smp smn dm vcp vcn vss rmos_quad
-
-* wiring estimates
-cws1p s1p vss 20f
-cws1n s1n vss 20f
-cwx1p x1p vss 20f
-cwx1n x1n vss 20f
-cwxmp xmp vss 20f
-cwxmn xmn vss 20f
 .ends slice1

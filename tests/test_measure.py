@@ -195,9 +195,10 @@ def test_reset_margin_on_a_ramp(tmp_path, monkeypatch, capsys, order):
     time = np.linspace(0, 60e-6, 60001)
     supply = np.clip(time / 10e-6, 0, 1) * 1.62
     slow = 0.72 * (1 - np.exp(-np.clip(time - 4e-6, 0, None) / 2e-6))
-    fast = supply - 0.95 * (1 - np.exp(-np.clip(time - 3e-6, 0, None) / 1e-6)) * (supply > 0.95)
+    fast = np.minimum(supply, 0.95 * (1 - np.exp(-np.clip(time - 3e-6, 0, None) / 1e-6)))
     reset = np.where(time < 17e-6, supply, 0.0)
-    lines = (slow, fast) if order == 0 else (fast, slow)
+    nb1, source_gate = (slow, fast) if order == 0 else (fast, slow)
+    lines = (nb1, supply - source_gate)
     write_wrdata(tmp_path / "ramp.dat", time, reset, *lines, supply)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["ramp"]) == 0

@@ -29,7 +29,8 @@ T {off: okb to vdd at once} 180 1585 0 0 0.15 0.15 {}
 T {cascode on nb2} 380 1585 0 0 0.15 0.15 {}
 T {nb1 unit, 10 ua} 580 1585 0 0 0.15 0.15 {}
 T {delay to vdd: okb starts at the supply on a ramp with en high,
-and falls at 4 ua, about 0.7 us, once the bias current flows} 780 1585 0 0 0.15 0.15 {}
+and falls at 4 ua, about 2 us, once the bias current flows, so that
+the resets hold until nb1 and pb1 have settled on a 10 us ramp} 780 1585 0 0 0.15 0.15 {}
 T {enb for the nfet switches} -40 1845 0 0 0.15 0.15 {}
 T {bias_ok falls with en at once} 260 1845 0 0 0.15 0.15 {}
 T {pb1 decoupling to vdd} -20 2065 0 0 0.15 0.15 {}
@@ -479,7 +480,7 @@ C {devices/lab_pin.sym} 620 1510 0 0 {name=l169 lab=okm}
 C {devices/lab_pin.sym} 620 1570 0 0 {name=l170 lab=vss}
 C {devices/lab_pin.sym} 580 1540 0 0 {name=l171 lab=nb1}
 C {devices/lab_pin.sym} 620 1540 0 0 {name=l172 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1540 0 0 {name=C1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1540 0 0 {name=C1 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1510 0 0 {name=l173 lab=okb}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l174 lab=vdd}
 C {sky130_stdcells/inv_1.sym} 0 1800 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }

@@ -63,5 +63,6 @@ Run the tests, which build everything and run the measurement code's tests:
 | design/ | the design script, which solves node scaling and the loading correction |
 | benches/ | ngspice testbenches |
 | measure/ | THD, response and settling measurements used by the benches |
+| layout/ | the Magic script that draws slice1 (`make layout`) and the script that draws its picture (`make layout-png`) |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | design review and design failures |
