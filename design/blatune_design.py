@@ -47,9 +47,8 @@ UNIT_WIDTH_UM = 2.5
 
 # What remains of the op amps' excess phase and of the master's sampled and
 # replica errors is absorbed by the integrating capacitors. The factor puts
-# the -3 dB point of the response bench near 500 kHz at tt, a little high,
-# where the remaining sharpening of the knee costs least against the Bessel
-# magnitude up to 1 MHz.
+# the -3 dB point of the response bench at 500 kHz at tt with INT1 extracted;
+# doc/crossings.rst gives its parts at every corner.
 CORNER_CORRECTION = 0.981
 
 # kit passives at tt, 27 C, fitted to the kit's models

@@ -28,9 +28,9 @@ design's figures are in the README.
        (3.4, 2.7 and 2.4, root sum of squares 5.0, from
        ``python3 design/blatune_design.py``, a calculation, not a
        simulation).
-     - Row offset_sigma (response, 16 mismatch samples). The check of the
-       printed offset gains by injecting an offset at one op amp is not
-       built yet.
+     - Row offset_sigma (response, 16 mismatch samples). The offset_gain
+       bench injects 1 mV at each op amp in turn (``make crossings-offset``,
+       see doc/crossings.rst).
    * - R2
      - At 0.8 Vpp the X swing of INT3 (about 16 mV) and a device's
        third-order coefficient near 1.25 V of gate give about -59 dBc.
@@ -46,8 +46,9 @@ design's figures are in the README.
      - High overdrive, dV/(2 Fm) of 37.5 mV, the F loop senses
        Xm+ - Xm- against a ladder tap pair, Fm equals the integrators'
        per-input F.
-     - Rows corner_frequency and corner_sigma. The replica's large-signal
-       Req beside a slave's small-signal Req is not printed yet.
+     - Rows corner_frequency and corner_sigma. The noise bench prints the
+       replica's large-signal Req against a slave quad's small-signal Req
+       (slave_over_replica_pct) at every corner.
    * - R4
      - With the clock stopped the master has no DC state, so neither tuning
        loop could be probed, and the F loop had no bandwidth budget.
@@ -82,8 +83,8 @@ design's figures are in the README.
        the integrating capacitors and keeps the input pairs on. The plan's
        target of vcm proved too weak (see the design failures). The resets
        release together on the bias block's bias_ok.
-     - Rows startup and thd. The start-up runs from outputs forced to VDD
-       and to 0 V at the crossings are not run yet.
+     - Rows startup and thd; the start-up runs from outputs forced to VDD
+       and to 0 V at ss_cold and ff_hot (doc/crossings.rst).
    * - R8
      - The input stages' headroom rested on a typical Vgs.
      - minor
@@ -95,7 +96,9 @@ design's figures are in the README.
      - minor
      - The clock must run while en is high. ready and the clock-activity
        detector come with the control logic.
-     - Not built yet (control logic).
+     - The clock-stop runs at ss_cold and ff_hot show that the loops return
+       to the working state when the clock restarts (doc/crossings.rst).
+       ready and the detector are not built yet.
    * - R10
      - Clock products fall on bins 79 to 81 of the tone.
      - minor
@@ -122,8 +125,8 @@ design's figures are in the README.
        the whole dV halves Req.
      - minor
      - Each C1 plate swings dV/2, between its reference and vcm.
-     - Row corner_frequency. The master's settled Req against
-       1/(fclk C1) is not printed yet.
+     - Row corner_frequency. The noise bench prints the master's settled Req
+       against 1/(fclk C1) (req_master_error_pct) at every corner.
    * - R14
      - Quads scaled by width don't track the replica.
      - minor
@@ -144,3 +147,115 @@ design's figures are in the README.
      - The bench source has 10 Mohm in parallel, and the disabled bias keeps
        a path from iref to vss.
      - The tone bench prints the iref pin voltage before and after enable.
+
+
+Second round
+------------
+
+The first circuit's netlists, benches and sign-off waveforms, and the
+plan's parts for the control logic, the clock detector, the drawn slice, the
+model and the crossings, were reviewed in a second round. Figures in the
+failing-case column are the reviewer's. Where the design's figures are
+given, they come from ``signoff sim signoff/blatune.toml`` with INT1
+extracted, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - ota_se's systematic offset of about 6 mV settles the F loop at
+       Fm = 3.87, attributed to the second stage running at twice the
+       density of its mirror.
+     - major
+     - Both pairs of the differential-difference stage feed the mirror, so
+       the densities were equal unloaded (0.2 mV of offset in a DC sweep).
+       The offset came from each output stage's DC load, which the low
+       first-stage gain turns into input offset (0.85 mV in the F loop,
+       about 0.6 mV in each reference buffer), and from a pair that carried
+       the whole dV/Fm. The F loop now compares each replica node with its
+       own tap, and the output device of each instance is sized (wo) for its
+       load current.
+     - The tone bench prints fm: 3.990, 3.998 and 3.975 at tt, ss_cold and
+       ff_hot, and 3.961 to 3.999 at the crossings.
+   * - R18
+     - The tone's output was 0.787 Vpp at tt and 0.781 Vpp at ff_hot.
+     - minor
+     - The source drives 0.412 Vpp a side; out_vpp is printed.
+     - Row thd; out_vpp is 0.804 to 0.813 Vpp at every corner and crossing.
+   * - R19
+     - The Req loop's margin rested on an AC fixture with a behavioural
+       charge source, the op amps' common-mode margins on T = H/(1 - H), and
+       the fixture's comment had the phases inverted.
+     - major
+     - trim_step changes the trim from 1000 to 1001 after settling in a
+       clocked whole-circuit run and reads the overshoot of vcp - vcn;
+       ota_loop and tuner_loops step each common-mode reference by 10 mV.
+       Both print a margin estimate from the overshoot. The fixture's
+       comment says that it holds on phi2.
+     - Rows tuner_phase_margin and cmfb_phase_margin, with
+       trim_step.pm_estimate_deg and cm_pm_estimate_deg beside them in CI.
+   * - R20
+     - The corner ran from -0.5% to +3.4% over the three corners, and its
+       parts were not known.
+     - major
+     - The phase-lead resistors are now triode devices on vcp, so their
+       zeros track the tuned corner instead of the poly and MIM; the zeros
+       moved down to 30.8, 12.0 and 11.1 MHz, and the capacitor factor was
+       set again. The offset, replica and master prints are built.
+     - Row corner_frequency (+0.0, -0.0 and +1.6% at tt, ss_cold and
+       ff_hot); doc/crossings.rst gives the budget per corner. The goal of
+       +/-2% at every crossing is missed at two crossings (doc/crossings.rst).
+   * - R21
+     - THD was only measured without mismatch, where H2 is absent.
+     - major
+     - A 16-sample tone run at tt records the worst THD and H2.
+     - ``make mismatch-tone`` (doc/crossings.rst); row thd.
+   * - R22
+     - The model would leave out the lead resistors and read the corner
+       about 5% high.
+     - critical
+     - The model carries the lead devices and an exact update.
+     - Covered with the model, which is not built yet.
+   * - R23
+     - A clock detector on the phases is blind to a clock stopped high, and
+       ready never returns after a stop.
+     - major
+     - clkdet watches the buffered clock and clk_ok holds the resets.
+     - Covered with the control logic, which is not built yet. The
+       clock-stop runs of doc/crossings.rst show the analog recovery.
+   * - R24
+     - bias_ok read high at once on a supply ramp with en high, because
+       okb's capacitor went to vss.
+     - major
+     - okb's capacitor goes to vdd. The supply-ramp run then still
+       released the resets 0.3 us before nb1 had settled at ff_hot, so the
+       capacitor grew from 36 to 64 um square (about 2 us of delay).
+     - signoff/crossings.toml, row reset_hold (reset_ramp at ss_cold,
+       ff_hot and ff_hot_low_vdd). The logic's part is covered with
+       tune_ctrl, which is not built yet.
+   * - R25
+     - slice1.spice took its sizes from a file it did not include, and two
+       leaves lost their .subckt line.
+     - major
+     - slice1.spice includes values.spice, and every leaf is netlisted
+       through its symbol. LVS reads build/lvs/slice1.spice, slice1.spice
+       with the two leaves it holds.
+     - signoff/slice1.toml in CI (drc, lvs, pex and row phase_margin).
+   * - R26
+     - Trim loaded on the falling clock edge would kick the summing node as
+       phi2 begins.
+     - minor
+     - Trim loads on the rising edge, before phi1.
+     - Covered with the control logic, which is not built yet. trim_step
+       changes the trim pins on a rising clock edge.
+   * - R27
+     - A mended crossing could drop out of CI.
+     - minor
+     - Mended cases are rows in signoff/crossings.toml.
+     - signoff/crossings.toml in CI.

@@ -2,11 +2,15 @@ Design failures
 ===============
 
 Each failure met while building the circuit, with its cause and its fix.
-Figures are from the schematic at tt unless a corner is named. They come from
-the project's benches, run with ``signoff sim signoff/blatune.toml BENCH
---corner CORNER`` or by ``signoff run signoff/blatune.toml``, except where a
-development run is named: AC runs of the filter at fixed gate voltages, with
-the project's op amps or with ideal ones, which are not part of the project.
+Figures are from the schematic at tt unless a corner is named, and from the
+time before slice1 was drawn up to the lead devices; from the Bessel error
+after centring on, INT1 is extracted. They come from the project's benches,
+run with ``signoff sim signoff/blatune.toml BENCH --corner CORNER``, by
+``signoff run signoff/blatune.toml`` or by the make targets of
+doc/crossings.rst, except where a development run is named: AC runs of the
+filter at fixed gate voltages, with the project's op amps or with ideal
+ones, DC sweeps of ota_se alone, and short whole-circuit runs that print the
+F loop's settled state, none of which are part of the project.
 
 Whole-circuit run over its time budget
 --------------------------------------
@@ -104,13 +108,95 @@ node sets start the operating point near the working state.
 F loop settles with Fm of 3.87
 ------------------------------
 
-The master settles with Xm+ - Xm- of 81 mV against the 75 mV that the
-ladder taps ask for, so Fm is 3.87 instead of 4.
+The master settled with Xm+ - Xm- of 81 mV against the 75 mV that the
+ladder taps ask for, so Fm was 3.87 instead of 4 (3.92 at tt in a 16 us
+whole-circuit run).
 
-Cause: a systematic offset of about 6 mV in the F-loop amplifier, whose
-output sits near the top of its range. Not fixed yet. The error is inside the
-capacitor factor at tt, and it does not cancel between master and slaves
-because their Fx differ from Fm.
+Cause: two parts. One pair of the F-loop amplifier sat across xmp and xmn
+and carried the whole dV/Fm, far outside its linear range, and every ota_se
+output stage carried a DC load (9 uA from the gate drivers in the F loop,
+11 uA out of the vrefp buffer and into the vrefn buffer) that the
+amplifier's low first-stage gain turned into up to 0.85 mV of input offset.
+A low pass on the replica nodes, tried first against the master's 44 mV of
+ripple, changed nothing.
+
+Fix: each pair of the F-loop amplifier compares one replica node with its
+own tap, and the output device of each ota_se instance (wo) is sized for
+its load current, which brought the first-stage outputs of every instance
+within 2 mV of each other. Fm is 3.990 at tt and within 0.7% of 4 at every
+corner and crossing.
+
+Corner moved by the passives through the lead resistors
+-------------------------------------------------------
+
+With poly lead resistors the corner ran from -0.5% at ss_cold to +3.4% at
+ff_hot.
+
+Cause: each lead zero sat at 1/(Rlead C), which follows the res and cap
+corners while the filter's time constants are tuned, so the leads
+over-corrected at ss_cold and under-corrected at ff_hot.
+
+Fix: the lead resistors are triode nfet_01v8 devices on vcp, built of the
+quad's unit device, whose conductance is a multiple of Gp and tracks 1/Req.
+The spread over the three corners fell from 3.9% to 1.2%.
+
+Op-amp margin of 11 degrees in ota_loop
+---------------------------------------
+
+With the lead devices in place, ota_loop gave 11.5 degrees at ss_cold and
+52 degrees at tt.
+
+Cause: the bench held the gates at fixed voltages (VDD - 0.15 V and
+VDD - 0.55 V), which put vcp at 1.07 V at ss_cold, a state that the tuning
+loops never reach. The lead device was nearly off there, and its resistance
+with the op amp's input capacitance put a low pole into the op amp's loop.
+
+Fix: the bench tunes the gates to alpha of 0.3 and 0.75, the ends of the
+tuning range, with a copy of the replica and ideal loops in the bench
+(benches/tuned_gates.spice); slice1_loop does the same.
+
+Bessel error of 0.51 dB after centring the corner
+-------------------------------------------------
+
+Once the capacitor factor brought the corner to -0.2% at tt, the largest
+deviation from the 500 kHz Bessel magnitude was 0.51 dB at 1 MHz, against a
+limit of 0.5 dB.
+
+Cause: the remaining excess phase of the op amps sharpens the knee, so the
+response falls 0.5 dB below a Bessel of its own corner at 1 MHz. A corner
+set high had hidden it.
+
+Fix: stronger leads (zeros at 30.8, 12.0 and 11.1 MHz instead of 41.7, 20.9
+and 21.4 MHz), chosen with AC runs of the filter at the settled gates and
+checked against ota_loop at alpha 0.3, where the least margin is 58.9
+degrees. The deviation is 0.22 dB at tt with the corner at +0.0%.
+
+Reference buffer margin at ff_hot
+---------------------------------
+
+After the vrefp buffer's output device was resized for its load, its loop
+(tuner_loops s2) had 47.1 degrees at ff_hot, against 45.
+
+Cause: the buffer drives about 20 pF of decoupling, whose pole sits near
+the buffer's crossover of 1.4 MHz.
+
+Fix: the Miller capacitors of the three reference buffers grew from 70 to
+90 um square, which lowers their crossover; the least tuner margin at
+ff_hot is now 57.3 degrees.
+
+Resets released early on a supply ramp
+--------------------------------------
+
+On a 10 us supply ramp with en high, the resets were released at 5.9 us at
+ff_hot, 0.3 us before nb1 was within 2% of its final value.
+
+Cause: okb's delay capacitor (36 um square, to vdd) gave about 0.7 us
+after the bias current began to flow, less than the bias lines take to
+settle while the supply still rises.
+
+Fix: the capacitor grew to 64 um square (about 2 us). The reset_ramp bench
+gives margins of 1.8, 2.7 and 1.0 us at tt, ss_cold and ff_hot, and the
+case is a row of signoff/crossings.toml.
 
 Common-mode loops can't be broken outside the op amps
 -----------------------------------------------------

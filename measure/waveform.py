@@ -30,6 +30,9 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path}: expected {2 * len(columns)} columns and several rows, found {data.shape[1]} by {data.shape[0]}")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds values that are not finite")
+    # ngspice now and then writes a breakpoint twice; the later row stands
+    repeated = np.diff(data[:, 0]) == 0
+    data = data[np.append(~repeated, True)]
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")

@@ -228,6 +228,21 @@ def test_garbled_file_fails(name):
         read_wrdata(CASES / name, ["out", "vcp", "vcn"])
 
 
+def test_repeated_time_keeps_the_later_row(tmp_path):
+    time = np.array([0.0, 1e-9, 2e-9, 2e-9, 3e-9])
+    write_wrdata(tmp_path / "tone.dat", time, np.arange(5.0), time, time)
+    found = read_wrdata(tmp_path / "tone.dat", ["out", "vcp", "vcn"])
+    assert list(found["time"]) == [0.0, 1e-9, 2e-9, 3e-9]
+    assert list(found["out"]) == [0.0, 1.0, 3.0, 4.0]
+
+
+def test_time_that_runs_back_fails(tmp_path):
+    time = np.array([0.0, 2e-9, 1e-9, 3e-9])
+    write_wrdata(tmp_path / "tone.dat", time, time, time, time)
+    with pytest.raises(MeasureError, match="does not increase"):
+        read_wrdata(tmp_path / "tone.dat", ["out", "vcp", "vcn"])
+
+
 def test_wrong_columns_fail(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     write_wrdata(tmp_path / "tone.dat", time, time, time)

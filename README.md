@@ -19,30 +19,21 @@ The filter is a leapfrog ladder of three fully differential R-MOSFET-C integrato
 
 ## Results
 
-Every figure below is from the schematic (leaf netlists from xschem, levels above in SPICE, junction areas and estimated wire loads), made by `signoff run signoff/blatune.toml`. Nothing is drawn or extracted yet, and no figure comes from a model.
+Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacitance only) with every other block as its schematic with estimated wire loads; S, the schematic alone. No figure comes from a model yet. The three corners are those of CI (`RUN_CI`), and the crossings and mismatch sets are the runs of doc/crossings.rst.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| THD, 100 kHz, 0.8 Vpp differential output | <= -60 dBc (-70 at tt, stretch) | -83.0 dBc | -99.8 dBc | -77.1 dBc |
-| corner against 500 kHz, nominal code | within +/-5% | +1.0% | -0.5% | +3.4% |
-| corner sigma, 16 fixed-seed mismatch samples | <= 2.5% | 1.68% | | |
-| output offset sigma, same samples | <= 4 mV | 2.65 mV | | |
-| passband gain at 50 kHz | within +/-0.5 dB | -0.06 dB | -0.04 dB | -0.12 dB |
-| largest deviation from the 500 kHz Bessel, up to 1 MHz | <= 0.5 dB | 0.26 dB | | |
-| supply power | <= 7 mW | 3.36 mW | | |
-| start-up of the gate lines to 1% | <= 40 us | 2.7 us | 4.8 us | 3.3 us |
-| op amp differential margin, least of three | >= 55 deg | 67.5 deg | 69.0 deg | 66.4 deg |
-| op amp common-mode margin, least of three | >= 50 deg | 73.6 deg | 96.9 deg | 72.7 deg |
-| tuner loops and amplifiers, least margin | >= 45 deg | 57.4 deg | 52.1 deg | 48.8 deg |
-| dynamic range, .noise estimate with the clock stopped | >= 70 dB (stretch) | 64.4 dB | 66.5 dB | 62.7 dB |
+RESULTS_TABLE
 
-The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. The model's agreement, the control logic and its flow, and the layout of slice1 are not built yet; `signoff/pending` lists them, and the verdict is SIGNOFF OPEN.
+The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. The model's agreement and the control logic with its flow are not built yet; `signoff/pending` lists them, and the verdict of `signoff/blatune.toml` is SIGNOFF OPEN.
 
-Run times are wall-clock times of each ngspice run (one thread) during `signoff run signoff/blatune.toml` on a machine with 8 cores, all busy with other runs. The tone bench (60 us) took 6.1 to 6.5 minutes a run (6.2 at ss_cold), the response bench (40 us) 3.8 to 4.3 and the noise bench 3.7 to 3.9, within the 8 and 5 minutes that the plan allows for one core; the whole run took about 16 minutes.
+![slice1 as drawn](doc/slice1_layout.png)
+
+slice1, INT1 with the master's replica quad, drawn by `layout/slice1.tcl` (204 x 154 um): the op amp on the left with its halves mirrored, the quads, lead devices and resistors in the middle, and the integrating capacitors in quarters on the right. It passes the kit's KLayout DRC and Magic's full rules and matches its schematic in netgen (`signoff run signoff/slice1.toml`).
+
+CI_TIME
 
 ## Set-up and use
 
-The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off, while SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`), ngspice, xschem, GNU make, Python 3 and the SKY130 PDK under `$PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off, while SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`), ngspice, xschem, Magic, GNU make, Python 3 with the klayout module (for the layout's picture only) and the SKY130 PDK under `$PDK_ROOT`.
 
 Each of these two commands does its own set-up (the Python packages of `requirements.txt`, the netlists and the design script's values) on a fresh machine. Run the whole circuit at typical, which prints the figures of the tone and response benches at tt:
 
@@ -52,7 +43,7 @@ Run the tests, which build everything and run the measurement code's tests:
 
     make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does.
+`make signoff` runs the sign-off of the whole circuit, `make layout` draws slice1, `make crossings` runs the crossings and mismatch sets of doc/crossings.rst (about 130 runs; the two mismatch sets alone took 40 minutes side by side, four jobs each, on 8 cores), and `.ci/run` does what CI does.
 
 ## Layout of the project
 
@@ -64,5 +55,6 @@ Run the tests, which build everything and run the measurement code's tests:
 | benches/ | ngspice testbenches |
 | measure/ | THD, response and settling measurements used by the benches |
 | layout/ | the Magic script that draws slice1 (`make layout`) and the script that draws its picture (`make layout-png`) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and design failures |
+| signoff/ | the sign-off configurations (blatune, slice1, crossings), the locked limits and the list of open items |
+| sweeps/ | the configuration of the runs outside CI |
+| doc/ | design review, design failures, crossings and mismatch |
