@@ -215,7 +215,8 @@ extracted, unless the row names another run.
      - THD was only measured without mismatch, where H2 is absent.
      - major
      - A 16-sample tone run at tt records the worst THD and H2.
-     - ``make mismatch-tone`` (doc/crossings.rst); row thd.
+     - ``make mismatch-tone`` (doc/crossings.rst): the worst sample has
+       THD of -75.5 dBc with H2 at -76.6 dBc; row thd.
    * - R22
      - The model would leave out the lead resistors and read the corner
        about 5% high.
