@@ -198,7 +198,7 @@ The corner's budget
 
 The noise bench prints the master's settled Req against 1/(fclk C1) and a
 slave quad's small-signal Req against the replica's large-signal one, both
-at the settled gates. Each moves the corner by minus its own figure. The
+at the settled gates. Each moves the corner by minus its own figure, and the table gives that move. The
 capacitor factor of the design script (0.981) moves it by +1.94%. What is
 left, the excess phase of the op amps against the lead devices with the
 filter's parasitics, is the measured corner less the three.
@@ -219,17 +219,17 @@ filter's parasitics, is the measured corner less the three.
      - +1.94
      - -3.40
    * - ss_cold
-     - CI_SS_FC
-     - CI_SS_M
-     - CI_SS_R
+     - -0.01
+     - -1.35
+     - +0.35
      - +1.94
-     - CI_SS_REM
+     - +0.35EM
    * - ff_hot
-     - CI_FF_FC
-     - CI_FF_M
-     - CI_FF_R
+     - +1.60
+     - +2.76
+     - -0.50
      - +1.94
-     - CI_FF_REM
+     - -0.50EM
    * - ff_hot_low_vdd
      - +2.94
      - +1.96
