@@ -5,11 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
 
-LEAVES := ota ota_ctl ota_se bias rmos_quad c1_array clkgen
+LEAVES := ota ota_ctl ota_se bias rmos_quad c1_array clkgen clkdet
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists values lvs test typical signoff clean
-all: netlists values lvs layout
+.PHONY: all setup netlists gates values planning lvs test typical signoff clean
+all: netlists gates values planning lvs layout tb-netlist
 
 # python packages that the measurements and tests import
 setup: build/setup.stamp
@@ -36,6 +36,18 @@ build/lvs/slice1.spice: spice/slice1.spice spice/values.spice build/xschem/ota.s
 	@mkdir -p build/lvs
 	{ cat build/xschem/ota.spice build/xschem/rmos_quad.spice spice/values.spice; \
 	  grep -v '^\.include' spice/slice1.spice; } > $@
+
+# tune_ctrl mapped onto the kit's cells at tt, then as a subcircuit of those
+# cells with each cell's pins in the order of the kit's own SPICE
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+gates: build/logic/tune_ctrl.spice
+
+build/logic/tune_ctrl.v: rtl/tune_ctrl.sv synth/tune_ctrl.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/tune_ctrl_yosys.log -c synth/tune_ctrl.tcl
+
+build/logic/tune_ctrl.spice: build/logic/tune_ctrl.v synth/netlist_spice.py
+	$(PYTHON) synth/netlist_spice.py $< $(KIT_SPICE) $@
 
 # spice/values.spice is committed; it must be what the design script writes
 values: build/values.spice
@@ -70,7 +82,7 @@ crossings: crossings-blocks crossings-whole crossings-stress crossings-offset mi
 
 crossings-blocks: all
 	@mkdir -p build/crossings
-	$(SWEEP) ota_loop tuner_loops clkgen noise --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	$(SWEEP) ota_loop tuner_loops clkgen clkdet noise --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
 
 crossings-whole: all
 	@mkdir -p build/crossings
@@ -107,3 +119,77 @@ layout-png: doc/slice1_layout.png
 
 doc/slice1_layout.png: build/layout/slice1.gds layout/slice1_png.py
 	$(PYTHON) layout/slice1_png.py $< $@
+
+# blatune.sym in the tone testbench; the symbol includes spice/blatune.spice and
+# build/blatune_leaves.spice by paths from the project root, which
+# build/tb/.spiceinit puts on ngspice's source path
+BLATUNE_PORTS := vinp vinn voutp voutn vcm clk iref en trim0 trim1 trim2 trim3 ready vdd vss
+JOIN_LINES := awk '/^\+/ { line = line " " substr($$0, 2); next } NR > 1 { print line } { line = $$0 } END { print line }'
+
+.PHONY: tb-netlist
+tb-netlist: build/tb/blatune_tb.spice build/blatune_leaves.spice
+
+build/blatune_leaves.spice: $(NETLISTS)
+	printf '.include %s\n' $^ > $@
+
+# xschem keeps only the last --tcl, so both settings go in one
+build/tb/blatune_tb.spice: xschem/blatune_tb.sch xschem/blatune.sym spice/blatune.spice
+	@mkdir -p $(HOME)/.xschem build/tb
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/tb $<
+	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' "setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" > build/tb/.spiceinit
+	@ports=$$($(JOIN_LINES) $@ | sed -n 's/^xdut \(.*\) blatune *$$/\1/p'); \
+	  test "$$(echo $$ports)" = "$(BLATUNE_PORTS:vss=GND)" || { echo "xdut in $@ connects $$ports"; rm -f $@; exit 1; }
+	@ports=$$($(JOIN_LINES) spice/blatune.spice | sed -n 's/^\.subckt blatune //p'); \
+	  test "$$(echo $$ports)" = "$(BLATUNE_PORTS)" || { echo "spice/blatune.spice has ports $$ports, not those of xschem/blatune.sym"; rm -f $@; exit 1; }
+
+# tune_ctrl: Icarus benches and the stock OpenROAD flow
+.PHONY: logic flow
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash flow/run.sh
+
+# the model's runs outside CI, at tt, from the parameters that the model bench
+# writes there; each is recorded in the datasheet
+MODEL_RUN := build/signoff/blatune.sim.model/spec/model/tt
+MODEL_PARAMETERS := $(MODEL_RUN)/model_params.svh
+.PHONY: model model-thd model-spectrum model-trim model-sweeps model-trim-extremes
+model: all
+	signoff sim signoff/blatune.toml model --corner tt
+
+$(MODEL_PARAMETERS):
+	$(MAKE) model
+
+model-thd: $(MODEL_PARAMETERS)
+	$(PYTHON) model/sweeps.py $< build/model thd --plot doc/model_thd.png | tee build/model/thd.log
+
+model-spectrum: $(MODEL_PARAMETERS)
+	$(PYTHON) model/sweeps.py $< build/model spectrum --plot doc/model_spectrum.png | tee build/model/spectrum.log
+
+model-trim: $(MODEL_PARAMETERS)
+	$(PYTHON) model/sweeps.py $< build/model trim --plot doc/model_trim.png | tee build/model/trim.log
+
+model-sweeps: model-thd model-spectrum model-trim
+
+# the plan's parameters, for benches that run the model without transistors;
+# model/params/model_params.svh is committed and must be what the bench writes
+planning: build/model/planning_params.svh
+	@cmp -s $< model/params/model_params.svh || { echo "model/params/model_params.svh is stale: $(PYTHON) model/bench.py --planning model/params/model_params.svh"; exit 1; }
+
+build/model/planning_params.svh: model/bench.py design/blatune_design.py
+	@mkdir -p build/model
+	$(PYTHON) model/bench.py --planning $@
+
+# the datasheet's plots of the transistor runs that the model bench leaves
+.PHONY: datasheet-plots
+datasheet-plots:
+	signoff sim signoff/blatune.toml model --corner tt,ss_cold,ff_hot -j 3
+	$(PYTHON) doc/figures.py build/signoff/blatune.sim.model/spec/model doc
+
+# the model's corner at the codes that the crossings ran on the transistors
+model-trim-extremes:
+	signoff sim signoff/blatune.toml model --corner ss_cold,ff_hot -j 2
+	for corner in ss_cold ff_hot; do \
+	  $(PYTHON) model/sweeps.py build/signoff/blatune.sim.model/spec/model/$$corner/model_params.svh build/model/$$corner trim --codes 0000,1000,1111 \
+	    | tee build/model/trim_$$corner.log; done

@@ -1,7 +1,7 @@
 * the chip as every whole-circuit bench drives and loads it; each adds its source
 .include "spice/blatune.spice"
 
-xdut vinp vinn voutp voutn vcm clk iref en t0 t1 t2 t3 vdd 0 blatune
+xdut vinp vinn voutp voutn vcm clk iref en t0 t1 t2 t3 ready vdd 0 blatune
 
 * supplies and references; a bench may alter the pwl of vdd, vaux and ven
 vdd vdd 0 dc {vdd} pwl(0 {vdd})
@@ -28,7 +28,8 @@ rt1 tc1 t1 1k
 rt2 tc2 t2 1k
 rt3 tc3 t3 1k
 
-* load: 2 pF and 50 kohm to vcm on each output
+* load: 2 pF and 50 kohm to vcm on each output, 1 pF on ready
+cready ready 0 1p
 clp voutp 0 2p
 cln voutn 0 2p
 rlp voutp cml 50k

@@ -56,6 +56,8 @@ let req_master_error_pct = ({$dc}.req_replica * 8e6 * c1_pf * 1e-12 - 1) * 100
 let slave_over_replica_pct = ({$dc}.req_slave / {$dc}.req_replica - 1) * 100
 print c1_pf req_master_error_pct slave_over_replica_pct
 noise v(nfop, nfon) vns dec 20 100 100meg
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
 setplot noise2
 let noise_uv = onoise_total * 1e6
 let dr_db = 20 * log10(0.8 / (2 * sqrt(2)) / onoise_total)

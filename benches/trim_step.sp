@@ -7,7 +7,9 @@ rsn vinn vcm 100
 .control
 let high = @vdd[dc]
 set high = "$&high"
-alter @vt0[pwl] = [ 0 0 12e-6 0 12.001e-6 $high ]
+* the pin moves in the clock's low phase, so that tune_ctrl's trim register
+* loads it cleanly on the rising edge at 12 us
+alter @vt0[pwl] = [ 0 0 11.94e-6 0 11.941e-6 $high ]
 save v(xdut.vcp) v(xdut.vcn)
 tran 5n 24u
 wrdata trim_step.dat v(xdut.vcp) v(xdut.vcn)

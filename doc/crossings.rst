@@ -36,7 +36,7 @@ schematic of slice1, because it names the op amps' input devices.
    * - Command
      - Runs
    * - ``make crossings-blocks``
-     - ota_loop, tuner_loops, clkgen and noise at the five crossings
+     - ota_loop, tuner_loops, clkgen, clkdet and noise at the five crossings
    * - ``make crossings-whole``
      - tone and response at the five crossings
    * - ``make crossings-stress``
@@ -116,6 +116,86 @@ a 10 mV step of each common-mode reference.
 Every margin meets its row (55, 50 and 45 degrees), and clkgen keeps phases
 of at least 50 ns and gaps of at least 1 ns. The dynamic range is the
 stretch goal's .noise estimate and misses 70 dB everywhere.
+
+Clock-activity detector
+-----------------------
+
+clkdet's bench drives the clock through the top's clkbuf_4, takes pb1 from
+the bias leaf, stops the clock high at 4 us, restarts it at 7.03 us and stops
+it low at 10.06 us. A time-out runs from the clock's last edge until clk_ok
+falls through VDD/2, and the threshold is the timing node's voltage at that
+moment. The peak is the timing node's highest voltage at 8 MHz, and clk_ok
+comes back that long after the first rising edge of the restarted clock. The
+CI corners come from ``signoff sim signoff/blatune.toml clkdet --corner tt``
+(likewise ss_cold and ff_hot), the crossings from ``make crossings-blocks``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - time-out, stopped high (us)
+     - time-out, stopped low (us)
+     - peak at 8 MHz (V)
+     - threshold (V)
+     - clk_ok back (ns)
+   * - tt
+     - 1.207
+     - 1.145
+     - 0.080
+     - 0.798
+     - 0.98
+   * - ss_cold
+     - 1.117
+     - 1.055
+     - 0.074
+     - 0.685
+     - 1.7
+   * - ff_hot
+     - 1.206
+     - 1.143
+     - 0.089
+     - 0.892
+     - 0.6
+   * - ff_hot_low_vdd
+     - 1.039
+     - 0.977
+     - 0.089
+     - 0.761
+     - 0.9
+   * - ss_cold_fast_rc
+     - 0.884
+     - 0.821
+     - 0.095
+     - 0.687
+     - 126
+   * - ff_hot_slow_rc
+     - 1.529
+     - 1.467
+     - 0.069
+     - 0.892
+     - 0.7
+   * - tt_cold
+     - 1.131
+     - 1.068
+     - 0.082
+     - 0.770
+     - 0.8
+   * - tt_hot
+     - 1.253
+     - 1.190
+     - 0.079
+     - 0.822
+     - 0.7
+
+Every time-out lies within the rows of 0.5 to 2 us, and the peak stays at
+least 0.59 V below the threshold. The time-out follows the inverter's
+threshold and the MIM corner, so it is shortest at ss_cold_fast_rc and
+longest at ff_hot_slow_rc, while the 0.55 uA from pb1 stays within 4% at
+the CI corners.
+A clock stopped low times out 62 ns sooner, because its last discharge came
+with the rising edge half a period before it stopped. At ss_cold_fast_rc the
+first pulse after the restart leaves the timing node above the threshold, so
+clk_ok returns one period later. While en is low, clk_ok stays below 1 uV.
 
 Whole circuit at the crossings
 ------------------------------

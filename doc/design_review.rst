@@ -94,11 +94,11 @@ design's figures are in the README.
    * - R9
      - A stopped clock disables the filter while ready stays high.
      - minor
-     - The clock must run while en is high. ready and the clock-activity
-       detector come with the control logic.
+     - The clock must run while en is high. clkdet drops clk_ok within 0.5
+       to 2 us of a stop, which holds the resets and drops ready.
      - The clock-stop runs at ss_cold and ff_hot show that the loops return
-       to the working state when the clock restarts (doc/crossings.rst).
-       ready and the detector are not built yet.
+       to the working state when the clock restarts (doc/crossings.rst), and
+       row logic_bench checks ready through both stops.
    * - R10
      - Clock products fall on bins 79 to 81 of the tone.
      - minor
@@ -222,14 +222,20 @@ extracted, unless the row names another run.
        about 5% high.
      - critical
      - The model carries the lead devices and an exact update.
-     - Covered with the model, which is not built yet.
+     - Row model_agreement at the three corners of CI (the model bench).
+       At tt, -0.15% with -0.05% from the model and +0.09% from the
+       transistors. tests/test_model.py checks that ideal op amps give the
+       design script's corner within 0.1%; the fault int2_resistor_slip must
+       move the row.
    * - R23
      - A clock detector on the phases is blind to a clock stopped high, and
        ready never returns after a stop.
      - major
      - clkdet watches the buffered clock and clk_ok holds the resets.
-     - Covered with the control logic, which is not built yet. The
-       clock-stop runs of doc/crossings.rst show the analog recovery.
+     - Row logic_bench (clock stopped high and low for 5 us and
+       restarted, ready counted again after each), the clkdet bench's
+       rows at the three corners of CI, and the clock-stop runs of
+       doc/crossings.rst.
    * - R24
      - bias_ok read high at once on a supply ramp with en high, because
        okb's capacitor went to vss.
@@ -238,8 +244,9 @@ extracted, unless the row names another run.
        released the resets 0.3 us before nb1 had settled at ff_hot, so the
        capacitor grew from 36 to 64 um square (about 2 us of delay).
      - signoff/crossings.toml, row reset_hold (reset_ramp at ss_cold,
-       ff_hot and ff_hot_low_vdd). The logic's part is covered with
-       tune_ctrl, which is not built yet.
+       ff_hot and ff_hot_low_vdd). Row logic_reset, whose Icarus cases
+       start with en high from time zero and bias_ok rising later, and the
+       supply start of row logic_bench.
    * - R25
      - slice1.spice took its sizes from a file it did not include, and two
        leaves lost their .subckt line.
@@ -253,8 +260,10 @@ extracted, unless the row names another run.
        phi2 begins.
      - minor
      - Trim loads on the rising edge, before phi1.
-     - Covered with the control logic, which is not built yet. trim_step
-       changes the trim pins on a rising clock edge.
+     - Row logic_bench checks that trim follows the pins only on a rising
+       edge, and its fault trim_falling_edge (the register on the falling
+       edge) must fail it. trim_step changes the trim pins on a rising
+       clock edge.
    * - R27
      - A mended crossing could drop out of CI.
      - minor

@@ -211,3 +211,50 @@ Fix: the common-mode loop gain is taken from the transfer H of the op amp's
 reference to its output common mode, T = H / (1 - H), which holds near
 crossover because the sense network has unity gain. The tuner's master op amp
 is measured the same way through its reference port.
+
+The model read the corner 5% low
+--------------------------------
+
+The first model bench gave a corner 5.2% below the transistors' at tt.
+
+Cause: the model had no capacitance on the summing nodes. Each op amp's
+input pair puts about 2.4 pF there, beside integrating capacitors of 3.9 to
+15 pF, so the op amps' feedback factor and excess phase were too small.
+
+Fix: the bench takes the admittance of each summing node from the filter's
+AC run at 500 kHz (what S draws besides the quad's and the lead's currents)
+and the model carries it as a capacitor on S. The error fell to 4.4%.
+
+The quads conduct 5% more in the filter than at vcm
+---------------------------------------------------
+
+With the summing-node capacitance in, node X's currents in the AC run still
+disagreed by 4.5 to 5.7% with the quad's conductance from its DC sweep at
+vcm.
+
+Cause: the op amps' common-mode loops leave their outputs, and so every X
+and S node, about 11 mV below vcm, where the quad devices have more gate
+drive. The lead devices, taken as a multiple of the unit device, came out
+6% high in INT2 and INT3.
+
+Fix: the bench reads each integrator's summing-node level from the same run
+and sweeps the quad and each lead device there, with its own width and
+fingers. The error fell to -2.1% at tt, +0.7% at ss_cold and -4.0% at
+ff_hot.
+
+The master removes more charge than C1 dV/2
+-------------------------------------------
+
+What remained followed the master's error of doc/crossings.rst at each
+corner.
+
+Cause: a clocked run of the whole circuit at tt shows that each phi2 kicks
+the summing nodes by about 50 mV and that the master's op amp leaves them
+9.4 mV apart as phi2 ends, although they are 0.04 mV apart on average. Each
+phi2 then takes about 3% more charge than C1 dV/2, and the summing nodes
+also sit 4.7 mV below vcm, where the replica conducts more.
+
+Fix: the bench runs the master as drawn with its gate lines held at their
+tuned values, takes the charge that each phi2 removes from the drift of the
+master's output, and the model scales C1 dV/2 by it (1.021 at tt, 0.996 at
+ss_cold, 1.033 at ff_hot). The model then agrees within -0.97 to +0.25%.

@@ -5,6 +5,7 @@ Run after a bench in its own folder ($SIGNOFF_DIR, else the current one); prints
 """
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -45,7 +46,24 @@ def multitone(args, folder):
         "offset_mv": mean * 1e3,
         "fc_shift_pct": response.corner_error_pct(tones, gains) - response.corner_error_pct(tones, earlier),
         "gate_drift_mv": settle.worst(abs(settle.drift(time, data[name], args.start, args.stop)) for name in ("vcp", "vcn")) * 1e3,
+        "delay_variation_ns": response.delay_variation_ns(
+            tones, response.transfer(time, data["source"], data["out"], tones, args.start, args.stop)),
     }
+
+
+def noise(args, folder):
+    """Dynamic range against the full-scale sine, over two bands of the output noise."""
+    frequency, density = np.loadtxt(folder / args.file, ndmin=2, usecols=(0, 1)).T
+    if len(frequency) < 8 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{args.file}: not a noise spectrum")
+    signal = 0.8 / (2 * math.sqrt(2))
+    figures = {}
+    for name, highest in (("dr_band_db", frequency[-1]), ("dr_500k_db", 500e3)):
+        keep = frequency <= highest
+        squared, band = density[keep] ** 2, frequency[keep]
+        power = float(np.sum((squared[1:] + squared[:-1]) / 2 * np.diff(band)))
+        figures[name] = 20 * math.log10(signal / math.sqrt(power))
+    return figures
 
 
 def step(args, folder):
@@ -104,6 +122,10 @@ def main(argv=None):
     supply.add_argument("--stop", type=float, default=60e-6, help="end of the run")
     supply.add_argument("--band", type=float, default=0.02, help="share of its final value that nb1 and vdd - pb1 must be within")
     supply.set_defaults(work=ramp)
+
+    spectrum = benches.add_parser("noise", help="dynamic range from an output noise spectrum")
+    spectrum.add_argument("--file", default="noise_spectrum.dat")
+    spectrum.set_defaults(work=noise)
 
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -80,3 +80,26 @@ def bessel_error_db(tones, gains_db, highest=1e6):
     measured = np.asarray(gains_db, dtype=float) - gains_db[0]
     ideal = bessel_db(tones) - bessel_db(tones[:1])[0]
     return float(np.max(abs(measured[keep] - ideal[keep])))
+
+
+def transfer(time, source, output, tones, start, stop):
+    """Complex gain of each tone from the source to the output."""
+    _, into = tone_phasors(time, source, tones, start, stop)
+    _, out = tone_phasors(time, output, tones, start, stop)
+    if np.any(abs(into) < 1e-12):
+        raise MeasureError("a tone is missing from the source")
+    return out / into
+
+
+def group_delay(tones, gains):
+    """Group delay between neighbouring tones, at their mid frequencies."""
+    tones = np.asarray(tones, dtype=float)
+    phase = np.unwrap(np.angle(gains))
+    return (tones[1:] + tones[:-1]) / 2, -np.diff(phase) / (2 * math.pi * np.diff(tones))
+
+
+def delay_variation_ns(tones, gains, highest=CORNER_HZ):
+    """Spread of the group delay over the passband, to the corner."""
+    middle, delay = group_delay(tones, gains)
+    keep = middle <= highest
+    return float((delay[keep].max() - delay[keep].min()) * 1e9)

@@ -1,25 +1,35 @@
 .include "spice/filter.spice"
 .include "spice/tuner.spice"
+.include "build/logic/tune_ctrl.spice"
 
-.subckt blatune vinp vinn voutp voutn vcm clk iref en trim0 trim1 trim2 trim3 vdd vss
+.subckt blatune vinp vinn voutp voutn vcm clk iref en trim0 trim1 trim2 trim3 ready vdd vss
 
 xbias iref en nb1 nb2 pb1 pb2 zb bias_ok vdd vss bias
 
-* resets held until the bias is up
-xrstn bias_ok vss vss vdd vdd rst sky130_fd_sc_hd__inv_4
-xrstp bias_ok vss vss vdd vdd rstb sky130_fd_sc_hd__buf_4
+* clock input buffer for clkgen, clkdet and tune_ctrl
+xclkbuf clk vss vss vdd vdd clkin sky130_fd_sc_hd__clkbuf_4
+
+* resets held while en, bias_ok or clk_ok is low; ready 128 clocks after release
+xclkdet clkin en pb1 clk_ok vdd vss clkdet
+xctrl clkin en bias_ok clk_ok trim0 trim1 trim2 trim3 rst rstb code0 code1 code2 code3 readyq vdd vss tune_ctrl
+xready readyq vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
 
 xfilter vinp vinn voutp voutn y1p y1n y1p y1n y2p y2n y2p y2n voutp voutn vcmr vrefp vrefn xmp xmn smp smn vcp vcn
 + rst nb1 nb2 pb1 pb2 zb vdd vss filter
-xtuner clk trim0 trim1 trim2 trim3 rst rstb vcm vcmr vrefp vrefn xmp xmn smp smn
+xtuner clkin code0 code1 code2 code3 rst rstb vcm vcmr vrefp vrefn xmp xmn smp smn
 + vcp vcn vcm vrefp vrefn ctlp ctln ctlp ctln vgcm vgcm vcpd vcpd vcnd vcnd vocm vocm nb1 pb1 vdd vss tuner
 
-* bias and reset distribution
+* bias, clock, code and reset distribution
 cwnb1 nb1 vss 200f
 cwnb2 nb2 vss 200f
 cwpb1 pb1 vss 200f
 cwpb2 pb2 vss 200f
 cwzb zb vss 100f
+cwclk clkin vss 100f
+cwcode0 code0 vss 50f
+cwcode1 code1 vss 50f
+cwcode2 code2 vss 50f
+cwcode3 code3 vss 50f
 cwrst rst vss 150f
 cwrstb rstb vss 150f
 .ends blatune

@@ -1,3 +1,4 @@
+import argparse
 import math
 from pathlib import Path
 
@@ -5,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import response, settle, thd
+from measure import __main__ as main_module
 from measure.__main__ import main
 from measure.waveform import MeasureError, read_wrdata
 
@@ -267,3 +269,22 @@ def test_command_fails_on_a_missing_waveform(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["response"]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_group_delay_of_a_pure_delay():
+    tones = 50e3 * np.arange(1, 21)
+    gains = np.exp(-2j * np.pi * tones * 559e-9)
+    middle, delay = response.group_delay(tones, gains)
+    assert np.allclose(delay, 559e-9)
+    assert response.delay_variation_ns(tones, gains) == pytest.approx(0, abs=1e-6)
+
+
+def test_noise_bands(tmp_path):
+    frequency = np.concatenate([np.linspace(100, 500e3, 50), np.linspace(600e3, 1e8, 50)])
+    density = np.full_like(frequency, 10e-9)
+    np.savetxt(tmp_path / "noise_spectrum.dat", np.column_stack([frequency, density]))
+    args = argparse.Namespace(file="noise_spectrum.dat")
+    figures = main_module.noise(args, tmp_path)
+    signal = 0.8 / (2 * math.sqrt(2))
+    assert figures["dr_500k_db"] == pytest.approx(20 * math.log10(signal / (10e-9 * math.sqrt(500e3 - 100))), abs=0.01)
+    assert figures["dr_band_db"] < figures["dr_500k_db"]

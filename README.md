@@ -14,12 +14,13 @@ The filter is a leapfrog ladder of three fully differential R-MOSFET-C integrato
  clk ----> clkgen --> phi1, phi2 --> tuner: differential SC integrator -> vd -+-> gate driver -> vcp, vcn
  trim[3:0] ------------------------>        F loop on the replica ----> vgcm -+
  iref ---> bias --> nb1 nb2 pb1 pb2 zb      ladder and buffers: vcm, vrefp, vrefn
- en -----> bias (power-down), resets released once the bias is up           vcm ---> vcm pin
+ en -----> bias (power-down); tune_ctrl releases the resets, ready 16 us on   vcm ---> vcm pin
+ clk ----> clkdet: clk_ok holds the resets while the clock stops            ready -> ready pin
 ```
 
 ## Results
 
-Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacitance only) with every other block as its schematic with estimated wire loads. No figure comes from a model yet. The three corners are those of a CI run on a clean clone (`.ci/run`, which runs `signoff run` on signoff/blatune.toml, signoff/crossings.toml and signoff/slice1.toml), and the crossings and mismatch sets are the runs of doc/crossings.rst.
+Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacitance only) with every other block as its schematic with estimated wire loads. M marks a figure of the real-number model. The three corners are those of a CI run on a clean clone (`.ci/run`, which runs `signoff run` on signoff/blatune.toml, signoff/crossings.toml and signoff/slice1.toml), and the crossings and mismatch sets are the runs of doc/crossings.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mark | Run |
 |---|---|---|---|---|---|---|
@@ -47,7 +48,7 @@ Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacit
 | slice1 area (um2) |  | 30861 |  |  | X | CI, slice1 |
 | resets held past the bias on a supply ramp (us) | >= 0 |  | 2.71 | 1.01 (0.81 at 1.62 V) | X | CI, crossings |
 
-The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. The model's agreement and the control logic with its flow are not built yet; `signoff/pending` lists them, and the verdict of `signoff/blatune.toml` is SIGNOFF OPEN.
+The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. doc/datasheet.rst is the reference manual, with the pins, the electrical table over the corners, the trim codes, the model's THD against frequency and its long spectrum.
 
 ![slice1 as drawn](doc/slice1_layout.png)
 
@@ -57,23 +58,27 @@ CI took 18 minutes on 8 cores on a clean clone: the sign-off of signoff/blatune.
 
 ## Set-up and use
 
-The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off, while SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`), ngspice, xschem, Magic, GNU make, Python 3 with the klayout module (for the layout's picture only) and the SKY130 PDK under `$PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off, while SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`), ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 with the klayout module (for the layout's picture only) and the SKY130 PDK under `$PDK_ROOT`.
 
 Each of these two commands does its own set-up (the Python packages of `requirements.txt`, the netlists and the design script's values) on a fresh machine. Run the whole circuit at typical, which prints the figures of the tone and response benches at tt:
 
     make typical
 
-Run the tests, which build everything and run the measurement code's tests:
+Run the tests, which build everything (the leaves' netlists, tune_ctrl's gate netlist, the design script's values, the model's planning parameters, slice1's layout and the top's testbench netlist) and run the tests of the measurement code and the model:
 
     make test
 
-`make signoff` runs the sign-off of the whole circuit, `make layout` draws slice1, `make crossings` runs the crossings and mismatch sets of doc/crossings.rst (about 130 runs; the two mismatch sets alone took 40 minutes side by side, four jobs each, on 8 cores), and `.ci/run` does what CI does.
+`make signoff` runs the sign-off of the whole circuit, `make layout` draws slice1, `make model` runs the model bench at tt, `make model-sweeps` runs the model's THD against frequency, long spectrum and trim codes, `make datasheet-plots` draws the transistor runs of the datasheet, `make logic` and `make flow` run tune_ctrl's benches and its OpenROAD flow, `make tb-netlist` netlists the top's xschem testbench, `make crossings` runs the crossings and mismatch sets of doc/crossings.rst (about 130 runs; the two mismatch sets alone took 40 minutes side by side, four jobs each, on 8 cores), and `.ci/run` does what CI does.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf blocks: ota, ota_ctl, ota_se, bias, rmos_quad, c1_array, clkgen |
+| xschem/ | leaf blocks: ota, ota_ctl, ota_se, bias, rmos_quad, c1_array, clkgen, clkdet; the top's symbol and its testbench |
+| rtl/ | tune_ctrl, the control logic |
+| synth/ | tune_ctrl's synthesis onto the kit's cells and its SPICE netlist |
+| flow/ | tune_ctrl through the stock OpenROAD flow |
+| model/ | the real-number model, its bench and its sweeps |
 | spice/ | levels above the leaves: slice1, integ2, integ3, filter, tuner, blatune, and values.spice from the design script |
 | design/ | the design script, which solves node scaling and the loading correction |
 | benches/ | ngspice testbenches |
@@ -81,4 +86,5 @@ Run the tests, which build everything and run the measurement code's tests:
 | layout/ | the Magic script that draws slice1 (`make layout`) and the script that draws its picture (`make layout-png`) |
 | signoff/ | the sign-off configurations (blatune, slice1, crossings), the locked limits and the list of open items |
 | sweeps/ | the configuration of the runs outside CI |
-| doc/ | design review, design failures, crossings and mismatch |
+| doc/ | the datasheet, design review, design failures, crossings and mismatch, and the script that draws the datasheet's transistor plots |
+| tests/ | tests of the measurement code and the model, the logic's testbenches, and the planted faults |
