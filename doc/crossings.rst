@@ -9,6 +9,16 @@ parasitics) and every other block as its schematic with estimated wire
 loads, one ngspice thread a run. The offset injection alone runs on the
 schematic of slice1, because it names the op amps' input devices.
 
+The whole-circuit runs were made before tune_ctrl and clkdet joined the top,
+when bias_ok released the resets through an inverter and a buffer. Since
+then the stress benches at tt show the same recovery with the control
+logic: after the clock stopped high or low for 5 us the gate lines settle
+within 2.21 and 2.15 us of the restart, and after a 10 us supply ramp with
+en high within 13.3 us of time zero, with the resets released 1.99 us after
+the bias settled (THD -83.2, -83.2 and -83.1 dBc; ``signoff sim
+sweeps/crossings.toml clock_stop_high --corner tt --samples 0``, likewise
+clock_stop_low and supply_ramp).
+
 +--------------------+---------+------+-------+--------+
 | Corner             | Process | VDD  | Temp  | res,   |
 |                    |         |      |       | cap    |

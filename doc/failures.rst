@@ -258,3 +258,34 @@ Fix: the bench runs the master as drawn with its gate lines held at their
 tuned values, takes the charge that each phi2 removes from the drift of the
 master's output, and the model scales C1 dV/2 by it (1.021 at tt, 0.996 at
 ss_cold, 1.033 at ff_hot). The model then agrees within -0.97 to +0.25%.
+
+The control logic triples the whole circuit's run time
+------------------------------------------------------
+
+With tune_ctrl's gate netlist and clkdet in the top, the tone bench took
+838 s at tt against 276 s before, and the response bench 572 s against
+188 s, far above the plan's 8 and 5 minutes.
+
+Cause: not the logic's edges, which stop once ready is up, but its size at
+transistor level. The 14 flip-flops and 18 gates bring about 530 kit
+transistors, each a subcircuit with internal nodes, and the circuit's
+equations grow from 2801 to 5651. ``.option bypass=1`` saved about 30%.
+
+Not mended: the netlist stays at transistor level in every whole-circuit
+bench, and CI takes longer than its aim of 30 minutes (README).
+
+ready two clocks late on the transistors
+----------------------------------------
+
+In the whole circuit at tt, ready rose 130 clocks after the release instead
+of 128, and a deck of the logic alone counted only 113.
+
+Cause: ngspice takes steps of about 0.4 ns across a clock edge, so a
+flip-flop's D input and its clock move within one step and the simulator
+decides the race; the cells' own clock-to-output delay is longer than
+their hold time. With ``.option trtol=1`` the count is exact (ready at
+20.005 us), at 662 s for a 21 us run.
+
+Not mended: the analog figures do not depend on ready. ready's timing is
+judged by the logic bench in Icarus, and the whole-circuit benches do not
+time it.

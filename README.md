@@ -20,33 +20,42 @@ The filter is a leapfrog ladder of three fully differential R-MOSFET-C integrato
 
 ## Results
 
-Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacitance only) with every other block as its schematic with estimated wire loads. M marks a figure of the real-number model. The three corners are those of a CI run on a clean clone (`.ci/run`, which runs `signoff run` on signoff/blatune.toml, signoff/crossings.toml and signoff/slice1.toml), and the crossings and mismatch sets are the runs of doc/crossings.rst.
+Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacitance only) with every other block as its schematic with estimated wire loads; S, a block bench on its schematic; M, the real-number model (beside the transistors where a row compares the two); RTL, tune_ctrl's SystemVerilog in Icarus; flow, tune_ctrl routed by the OpenROAD flow. The three corners are those of a CI run on a clean clone (`.ci/run`, which runs `signoff run` on signoff/blatune.toml, signoff/crossings.toml and signoff/slice1.toml), and the crossings and mismatch sets are the runs of doc/crossings.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mark | Run |
 |---|---|---|---|---|---|---|
-| THD, 100 kHz, 0.8 Vpp (dBc) | <= -60 | -83.0 | -97.9 | -77.1 | X | CI |
-| THD under mismatch, worst of 16 samples (dBc) | <= -60 | -75.5 |  |  | X | `make mismatch-tone` |
+| THD, 100 kHz, 0.8 Vpp (dBc) | <= -60 | -83.1 | -98.2 | -77.2 | X | CI |
+| THD under mismatch, worst of 16 samples (dBc) | <= -60 | -75.5 |  |  | X | `make mismatch-tone`, before the logic joined |
 | output amplitude of the tone (Vpp) | >= 0.8 | 0.809 | 0.812 | 0.804 | X | CI |
-| corner against 500 kHz (%) | +/-5 | +0.00 | -0.01 | +1.60 | X | CI |
-| corner sigma, 16 samples (%) | <= 2.5 | 1.62 |  |  | X | CI |
-| corner sigma, 48 samples (%) | <= 2.5 | 1.89 |  |  | X | `make mismatch-response` |
-| output offset sigma, 16 samples (mV) | <= 4 | 2.91 |  |  | X | CI |
-| output offset sigma, 48 samples (mV) | <= 4 | 2.84 |  |  | X | `make mismatch-response` |
+| corner against 500 kHz (%) | +/-5 | +0.09 | +0.12 | +1.65 | X | CI |
+| model's corner against the transistors' (%) | +/-2 | -0.15 | +0.25 | -0.97 | M, X | CI, model bench |
+| corner sigma, 16 samples (%) | <= 2.5 | 2.24 |  |  | X | CI |
+| corner sigma, 48 samples (%) | <= 2.5 | 1.89 |  |  | X | `make mismatch-response`, before the logic joined |
+| output offset sigma, 16 samples (mV) | <= 4 | 2.66 |  |  | X | CI |
+| output offset sigma, 48 samples (mV) | <= 4 | 2.84 |  |  | X | `make mismatch-response`, before the logic joined |
 | passband gain (dB) | +/-0.5 | -0.07 | -0.04 | -0.13 | X | CI |
-| deviation from the Bessel magnitude (dB) | <= 0.5 | 0.22 | 0.13 | 0.18 | X | CI (row at tt) |
-| supply power (mW) | <= 7 | 3.36 | 3.00 | 3.71 | X | CI (row at tt) |
-| start-up (us) | <= 40 | 6.70 | 6.91 | 5.38 | X | CI |
+| deviation from the Bessel magnitude (dB) | <= 0.5 | 0.20 | 0.11 | 0.18 | X | CI (row at tt) |
+| group-delay variation to 500 kHz (ns) |  | 29.4 | 30.0 | 26.1 | X | CI |
+| supply power (mW) | <= 7 | 3.37 | 3.01 | 3.72 | X | CI (row at tt) |
+| supply current with en low (uA) |  | 25.3 | 18.0 | 32.6 | X | powerdown, sweeps/crossings.toml |
+| start-up (us) | <= 40 | 6.82 | 7.07 | 5.39 | X | CI |
 | op-amp differential phase margin (deg) | >= 55 | 61.3 | 65.4 | 58.9 | X | CI |
 | op-amp common-mode phase margin, AC (deg) | >= 50 | 71.2 | 94.4 | 70.1 | X | CI |
 | op-amp common-mode margin from a step, estimate (deg) |  | 68.7 | 67.1 | 69.6 | X | CI |
 | tuning-loop phase margin, AC (deg) | >= 45 | 57.5 | 52.2 | 57.3 | X | CI |
-| tuning-loop margin from a trim step, estimate (deg) |  |  | 70.4 | 72.5 | X | `make crossings-stress` |
-| dynamic range, estimate (dB) | >= 70 (stretch) | 64.1 | 66.3 | 62.4 | X | CI, missed |
+| tuning-loop margin from a trim step, estimate (deg) |  |  | 70.4 | 72.5 | X | `make crossings-stress`, before the logic joined |
+| dynamic range, 100 Hz to 100 MHz, estimate (dB) | >= 70 (stretch) | 64.1 | 66.3 | 62.4 | X | CI, missed |
+| dynamic range to 500 kHz, estimate (dB) |  | 71.3 | 73.0 | 69.8 | X | CI |
 | F of the master (Fm) | 4 +/-1% | 3.990 | 3.998 | 3.975 | X | CI |
+| clkdet time-out, clock stopped high (us) | 0.5 to 2 | 1.207 | 1.117 | 1.206 | S | CI |
+| clkdet time-out, clock stopped low (us) | 0.5 to 2 | 1.145 | 1.055 | 1.143 | S | CI |
 | slice1 loop phase margin, extracted (deg) | >= 55 | 64.5 | 66.1 | 65.4 | X | CI, slice1 |
 | slice1 DRC, LVS, extraction | pass | pass |  |  | X | CI, slice1 |
-| slice1 area (um2) |  | 30861 |  |  | X | CI, slice1 |
-| resets held past the bias on a supply ramp (us) | >= 0 |  | 2.71 | 1.01 (0.81 at 1.62 V) | X | CI, crossings |
+| resets held past the bias on a supply ramp (us) | >= 0 |  | 2.89 | 1.21 (1.02 at 1.62 V) | X | CI, crossings |
+| failed checks of the logic bench | 0 | 0 |  |  | M | CI, Icarus |
+| tune_ctrl outputs unknown after reset | 0 | 0 |  |  | RTL | CI, Icarus |
+| tune_ctrl slack, slow and fast corners, routed (ns) | >= 0 | 0.69, 0.21 |  |  | flow | CI, OpenROAD |
+| tune_ctrl routing and antenna violations | 0 | 0 |  |  | flow | CI, OpenROAD |
 
 The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. doc/datasheet.rst is the reference manual, with the pins, the electrical table over the corners, the trim codes, the model's THD against frequency and its long spectrum.
 
@@ -54,7 +63,7 @@ The dynamic range is an estimate: ngspice has no periodic noise analysis, so the
 
 slice1, INT1 with the master's replica quad, drawn by `layout/slice1.tcl` (204 x 154 um): the op amp on the left with its halves mirrored, the quads, lead devices and resistors in the middle, and the integrating capacitors in quarters on the right. It passes the kit's KLayout DRC and Magic's full rules and matches its schematic in netgen (`signoff run signoff/slice1.toml`).
 
-CI took 18 minutes on 8 cores on a clean clone: the sign-off of signoff/blatune.toml 15 minutes (its spec rows 911 s, the planted fault 44 s), signoff/crossings.toml 98 s and signoff/slice1.toml under a minute.
+CI took 70 minutes on 8 cores on a clean clone, far above its aim of 30, because tune_ctrl's gate netlist at transistor level makes every whole-circuit run about three times as long (doc/failures.rst): the sign-off of signoff/blatune.toml 65 minutes (its spec rows 2744 s, the three planted faults 1124 s), signoff/crossings.toml 291 s and signoff/slice1.toml under a minute. All three configurations end in SIGNOFF PASS, and signoff/pending is empty.
 
 ## Set-up and use
 
