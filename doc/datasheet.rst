@@ -97,9 +97,8 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from the sign-off of
-signoff/blatune.toml in a CI run on a clean clone (`.ci/run`), and the
-model's agreement and the transistor corners beside it from
-``signoff sim signoff/blatune.toml model --corner tt,ss_cold,ff_hot``.
+signoff/blatune.toml in a CI run on a clean clone (``.ci/run``), where the
+model bench gives the model's agreement at each corner.
 
 .. list-table::
    :header-rows: 1
