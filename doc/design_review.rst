@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the
-specification and the plan. Each finding below gives the failing case in
-brief, its severity, the fix that the design carries and the bench or run
+specification and the plan. Each finding below sums up the failing case,
+its severity, the fix that the design carries and the bench or run
 that covers it. Where the cover is not built yet, the table says so, and the
 open item stands in ``signoff/pending``. Figures in the failing-case column are the
 reviewers' own estimates and small simulations, made before the design; the

@@ -215,7 +215,9 @@ is measured the same way through its reference port.
 The model read the corner 5% low
 --------------------------------
 
-The first model bench gave a corner 5.2% below the transistors' at tt.
+The first model bench gave a corner 5.2% below the transistors' at tt
+(``signoff sim signoff/blatune.toml model --corner tt``, the model against
+the whole circuit with slice1 extracted).
 
 Cause: the model had no capacitance on the summing nodes. Each op amp's
 input pair puts about 2.4 pF there, beside integrating capacitors of 3.9 to
@@ -230,7 +232,8 @@ The quads conduct 5% more in the filter than at vcm
 
 With the summing-node capacitance in, node X's currents in the AC run still
 disagreed by 4.5 to 5.7% with the quad's conductance from its DC sweep at
-vcm.
+vcm (the bench's opamps and quad runs at tt, schematic for INT2 and INT3,
+extracted for INT1).
 
 Cause: the op amps' common-mode loops leave their outputs, and so every X
 and S node, about 11 mV below vcm, where the quad devices have more gate
@@ -248,7 +251,8 @@ The master removes more charge than C1 dV/2
 What remained followed the master's error of doc/crossings.rst at each
 corner.
 
-Cause: a clocked run of the whole circuit at tt shows that each phi2 kicks
+Cause: a clocked run of the whole circuit at tt (slice1 extracted, 14 to
+16 us saved at 0.5 ns) shows that each phi2 kicks
 the summing nodes by about 50 mV and that the master's op amp leaves them
 9.4 mV apart as phi2 ends, although they are 0.04 mV apart on average. Each
 phi2 then takes about 3% more charge than C1 dV/2, and the summing nodes
@@ -289,3 +293,15 @@ their hold time. With ``.option trtol=1`` the count is exact (ready at
 Not mended: the analog figures do not depend on ready. ready's timing is
 judged by the logic bench in Icarus, and the whole-circuit benches do not
 time it.
+
+The trim step raced the trim register
+-------------------------------------
+
+Once tune_ctrl loaded the trim pins, the trim_step bench changed its pin at
+12 us, on a rising clock edge, so the register's sample depended on the
+simulator's step.
+
+Cause: the bench was written when the pins drove the C1 arrays directly.
+
+Fix: the bench moves the pin at 11.94 us, in the clock's low phase, so
+the code loads on the 12 us edge as before.

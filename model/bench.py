@@ -176,7 +176,7 @@ def passives_run(folder, values, vdd):
     ohm = {name: printed(output, f"r_{name}") for name in resistors}
     farad = {name: printed(output, f"c_{name}") for name in capacitors}
     c1 = [printed(output, f"c1_{code}") for code in range(16)]
-    return ohm, farad, c1, tuner
+    return ohm, farad, c1
 
 
 def quad_run(folder, vdd, levels, leads):
@@ -426,7 +426,7 @@ def write_parameters(parameters, curves, c1, path, origin):
     Path(path).write_text("\n".join(lines))
 
 
-def ladder(ohm, vdd, names=None):
+def ladder(ohm, vdd):
     """vcm, dV, the start value and Fm from the tuner's reference ladder."""
     resistance = [ohm[f"xlad{k}"] for k in range(1, 13)]
     total = sum(resistance)
@@ -436,14 +436,14 @@ def ladder(ohm, vdd, names=None):
     return {"VCM": vcm, "DV": dv, "VSTART": below[10], "FM": dv / (below[5] - below[3])}
 
 
-def common(values, vdd):
+def common(vdd):
     return {"VDD": vdd, "STEP_NS": STEP_NS, "BIAS_DELAY_NS": 2000.0, "CLK_TIMEOUT_NS": 1000.0,
             "IREF_MIN": 5e-6, "FCLK": FCLK}
 
 
 def characterised(folder, vdd):
     values = design.design()
-    ohm, farad, c1, _ = passives_run(folder / "passives", values, vdd)
+    ohm, farad, c1 = passives_run(folder / "passives", values, vdd)
     references = ladder(ohm, vdd)
     alpha = references["FM"] * c1[8] * FCLK * ohm["rm"] / (references["FM"] - 1)
     nodes, limit, (gate_p, gate_n), levels = opamp_run(folder / "opamps", vdd, min(0.75, max(0.3, alpha)))
@@ -452,7 +452,7 @@ def characterised(folder, vdd):
     measured = quad_run(folder / "quad", vdd, levels, leads)
     follower_hz = follower_run(folder / "follower", vdd)
 
-    parameters = common(values, vdd)
+    parameters = common(vdd)
     parameters["IDEAL_OPAMPS"] = 0
     parameters.update(references)
     parameters.update({
@@ -512,7 +512,7 @@ def planning(vdd=1.8, ideal=False):
                        f"{name}_lead": (gate, planned * stage["lead"])})
     rm = values["rm"]
     c1 = [values["c1"] * (1 + 0.015 * (code - 8)) for code in range(16)]
-    parameters = common(values, vdd)
+    parameters = common(vdd)
     parameters.update({"IDEAL_OPAMPS": int(ideal),
                        "VCM": 0.28 * vdd, "DV": 0.3 * vdd / 1.8, "VSTART": 0.7 * vdd, "FM": design.F_MASTER,
                        "RM": rm, "CINT": 15e-12, "GATE_GAIN": 0.5, "GATE_TAU": 100e-9,
