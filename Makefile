@@ -40,14 +40,22 @@ build/lvs/slice1.spice: spice/slice1.spice spice/values.spice build/xschem/ota.s
 # tune_ctrl mapped onto the kit's cells at tt, then as a subcircuit of those
 # cells with each cell's pins in the order of the kit's own SPICE
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-gates: build/logic/tune_ctrl.spice
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+gates: build/logic/tune_ctrl.spice build/logic/tune_ctrl_pins.spice build/logic/tune_ctrl.vvp
 
 build/logic/tune_ctrl.v: rtl/tune_ctrl.sv synth/tune_ctrl.tcl
 	@mkdir -p build/logic
 	yosys -q -l build/logic/tune_ctrl_yosys.log -c synth/tune_ctrl.tcl
 
-build/logic/tune_ctrl.spice: build/logic/tune_ctrl.v synth/netlist_spice.py
-	$(PYTHON) synth/netlist_spice.py $< $(KIT_SPICE) $@
+# the gates' input-pin loads go beside the RTL when a bench runs it in d_cosim
+build/logic/tune_ctrl.spice build/logic/tune_ctrl_pins.spice &: build/logic/tune_ctrl.v synth/netlist_spice.py
+	$(PYTHON) synth/netlist_spice.py $< $(KIT_SPICE) build/logic/tune_ctrl.spice \
+	  --liberty $(KIT_LIBERTY) --pins build/logic/tune_ctrl_pins.spice
+
+# the RTL as ngspice's d_cosim runs it in the whole-circuit benches
+build/logic/tune_ctrl.vvp: rtl/tune_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
 
 # spice/values.spice is committed; it must be what the design script writes
 values: build/values.spice
@@ -61,8 +69,8 @@ test: setup all
 	$(PYTHON) -m pytest -q tests
 
 typical: setup all
-	signoff sim signoff/blatune.toml tone --corner tt
-	signoff sim signoff/blatune.toml response --corner tt
+	signoff sim signoff/blatune.toml tone --corner tt --samples 0
+	signoff sim signoff/blatune.toml response --corner tt --samples 0
 
 signoff: setup all
 	signoff run signoff/blatune.toml
@@ -77,7 +85,7 @@ CROSSINGS := ff_hot_low_vdd,ss_cold_fast_rc,ff_hot_slow_rc,tt_cold,tt_hot
 EXTREMES := ss_cold,ff_hot
 STRESS := start_high start_low supply_ramp reset_ramp clock_stop_high clock_stop_low overload enable_toggle trim_0000 trim_1111 trim_step
 
-.PHONY: crossings crossings-blocks crossings-whole crossings-stress crossings-offset mismatch-response mismatch-tone
+.PHONY: crossings crossings-blocks crossings-whole crossings-stress crossings-offset mismatch-response mismatch-tone trim-step convergence
 crossings: crossings-blocks crossings-whole crossings-stress crossings-offset mismatch-response mismatch-tone
 
 crossings-blocks: all
@@ -96,6 +104,21 @@ crossings-stress: all
 crossings-offset: all
 	@mkdir -p build/crossings
 	$(SWEEP) offset_gain --schematic --corner tt,$(EXTREMES),$(CROSSINGS) --samples 0 --out build/crossings/offset 2>&1 | tee build/crossings/offset.log
+
+# the differential tuning loop's overshoot after a one-step trim change, which
+# no row needs
+trim-step: all
+	@mkdir -p build/crossings
+	$(SWEEP) trim_step --corner tt,$(EXTREMES) --samples 0 --out build/crossings/trim_step 2>&1 | tee build/crossings/trim_step.log
+
+# tone and response as signed off, against trtol=1 and against KLU; recorded in
+# doc/simulation.rst
+convergence: all
+	@mkdir -p build/convergence
+	for config in signoff/blatune.toml sweeps/trtol1.toml sweeps/klu.toml; do \
+	  name=$$(basename $$config .toml); \
+	  signoff sim $$config tone response --corner tt,ff_hot --samples 0 -j $(JOBS) --out build/convergence/$$name \
+	    2>&1 | tee build/convergence/$$name.log; done
 
 mismatch-response: all
 	@mkdir -p build/crossings

@@ -8,14 +8,14 @@ riref vdd iref 10meg
 ven ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren ens en 50
 
-* clock through the top's input buffer, loaded by clkgen, tune_ctrl and wiring;
+* clock through the top's input gate, loaded by clkgen, tune_ctrl and wiring;
 * it runs, stops high at 4 us, runs again from 7.03 us and stops low at 10.06 us
 vclkraw clkraw 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 vstop stop 0 pwl(0 0 4.03u 0 4.031u 1 7.03u 1 7.031u 0 10.09u 0 10.091u 1)
 vhold hold 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)
 bclk clks 0 v = v(clkraw) * (1 - v(stop)) + v(hold) * v(stop)
 rclk clks clkpin 50
-xbuf clkpin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+xgate clkpin en 0 0 vdd vdd clk sky130_fd_sc_hd__and2_4
 cwclk clk 0 100f
 
 .control

@@ -1,6 +1,9 @@
 * noise: the whole circuit settles, then a copy of the filter held at the
 * settled gate voltages gives its output noise from .noise with the clock stopped
-.include "benches/chip.spice"
+* tune_ctrl as its gates: d_cosim can't start a second time in one run, and
+* the op and noise analyses below set the circuit up again
+.include "build/logic/tune_ctrl.spice"
+.include "benches/board.spice"
 
 .include "benches/copy_filter.spice"
 
@@ -32,11 +35,11 @@ vc1b c1b 0 dc 0 ac 1
 
 .control
 save v(xdut.vcp) v(xdut.vcn) v(xdut.vrefp) v(xdut.vrefn)
-tran 5n 30u
-meas tran vcp_v avg v(xdut.vcp) from=25u to=30u
-meas tran vcn_v avg v(xdut.vcn) from=25u to=30u
+tran 5n 16u
+meas tran vcp_v avg v(xdut.vcp) from=12u to=16u
+meas tran vcn_v avg v(xdut.vcn) from=12u to=16u
 let refd = v(xdut.vrefp) - v(xdut.vrefn)
-meas tran dv_v avg refd from=25u to=30u
+meas tran dv_v avg refd from=12u to=16u
 alter vgp = $&vcp_v
 alter vgn = $&vcn_v
 let half = dv_v / 2

@@ -1,5 +1,6 @@
 * powerdown: supply current with en held low, taken from a transient
-.include "benches/chip.spice"
+.include "build/logic/tune_ctrl.spice"
+.include "benches/board.spice"
 
 rsp vinp vcm 100
 rsn vinn vcm 100

@@ -5,7 +5,7 @@
 
 .control
 save v(sp) v(sn) v(voutp) v(voutn) v(xdut.vcp) v(xdut.vcn)
-tran 5n 40u
+tran 5n 32u
 wrdata response.dat v(sp)-v(sn) v(voutp)-v(voutn) v(xdut.vcp) v(xdut.vcn)
 .endc
 .end

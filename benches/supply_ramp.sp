@@ -6,6 +6,9 @@
 .control
 let high = @vdd[dc]
 set high = "$&high"
+* the operating point takes the dc values, so they start at 0 as well
+alter @vdd[dc] = 0
+alter @vaux[dc] = 0
 alter @vdd[pwl] = [ 0 0 10e-6 $high ]
 alter @vaux[pwl] = [ 0 0 10e-6 $high ]
 alter @ven[pwl] = [ 0 0 10e-6 $high ]

@@ -9,7 +9,7 @@ alter @vt0[pwl] = [ 0 $high ]
 alter @vt1[pwl] = [ 0 $high ]
 alter @vt2[pwl] = [ 0 $high ]
 save v(sp) v(sn) v(voutp) v(voutn) v(xdut.vcp) v(xdut.vcn)
-tran 5n 40u
+tran 5n 32u
 wrdata response.dat v(sp)-v(sn) v(voutp)-v(voutn) v(xdut.vcp) v(xdut.vcn)
 .endc
 .end

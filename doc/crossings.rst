@@ -130,8 +130,9 @@ stretch goal's .noise estimate and misses 70 dB everywhere.
 Clock-activity detector
 -----------------------
 
-clkdet's bench drives the clock through the top's clkbuf_4, takes pb1 from
-the bias leaf, stops the clock high at 4 us, restarts it at 7.03 us and stops
+clkdet's bench drives the clock through the top's clock input, which was a
+clkbuf_4 when the figures below were taken and is now an and2_4 gated by en
+(the time-outs at tt moved by less than 0.1 ns), takes pb1 from the bias leaf, stops the clock high at 4 us, restarts it at 7.03 us and stops
 it low at 10.06 us. A time-out runs from the clock's last edge until clk_ok
 falls through VDD/2, and the threshold is the timing node's voltage at that
 moment. The peak is the timing node's highest voltage at 8 MHz, and clk_ok

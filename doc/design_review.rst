@@ -199,7 +199,8 @@ extracted, unless the row names another run.
        Both print a margin estimate from the overshoot. The fixture's
        comment says that it holds on phi2.
      - Rows tuner_phase_margin and cmfb_phase_margin, with
-       trim_step.pm_estimate_deg and cm_pm_estimate_deg beside them in CI.
+       cm_pm_estimate_deg beside them in CI; trim_step.pm_estimate_deg from
+       ``make trim-step`` (doc/crossings.rst).
    * - R20
      - The corner ran from -0.5% to +3.4% over the three corners, and its
        parts were not known.
@@ -269,3 +270,124 @@ extracted, unless the row names another run.
      - minor
      - Mended cases are rows in signoff/crossings.toml.
      - signoff/crossings.toml in CI.
+   * - R28
+     - The master's op amp slews on the 0.7 pC that each phi2 moves, so
+       its Req is off by +1.5, -1.4 and +2.8% at tt, ss_cold and ff_hot,
+       and the capacitor factor hides it at tt.
+     - major
+     - Open. The master's repair (class AB output or the charge split over
+       both phases) and the re-centred capacitor factor come next, with the
+       corner's work below.
+     - The noise bench's req_master_error_pct at the corners, crossings and
+       end codes, once repaired.
+   * - R29
+     - The corner reaches +4.2% at ss, 1.62 V, -40 C with passives low and
+       +2.9% at ff, 1.62 V, 85 C with passives low, and 5.6% of spread
+       between ss_cold and the first has no known cause.
+     - major
+     - Open, after R28: the filter's own part of the corner is split per
+       corner and centred.
+     - Response rows at both crossings in signoff/crossings.toml, once
+       built; doc/crossings.rst keeps the budget per corner.
+   * - R30
+     - The clocked benches were not shown to be converged, and the
+       transistor-level counter counted 130 clocks in the whole circuit.
+     - major
+     - tune_ctrl runs as its RTL in the whole-circuit benches, where
+       ngspice forces trtol=1; tone and response at tt and ff_hot give the
+       same corner within 0.02%, Fm within 0.0001 and THD within 0.05 dB at
+       xtrtol=7, which the configurations set. The gates' bench counts at
+       trtol=1.
+     - ``make convergence`` (doc/simulation.rst); rows tone_ready and
+       logic_gates_ready (exactly 128 clocks) at the three corners.
+   * - R31
+     - vcn settles at 1.50 V at ff, 1.62 V, 85 C, where the gate driver's
+       output device has about 0.12 V left, and a lower code needs more.
+     - major
+     - Open: the gate drivers' output stage, or the quads' gate drive,
+       follows with the corner's work.
+     - Trim runs at codes 0000, 1000 and 1111 at that crossing, kept as a
+       row, once built.
+   * - R32
+     - The model's agreement is partly made by construction: its charge
+       factor comes from the master with the gates held, and several
+       parameters are typed in.
+     - minor
+     - Open: the charge per phi2 at three codes and the remaining
+       parameters from block runs follow with the master's repair.
+     - Row model_agreement, with the agreement at a charge factor of 1
+       printed beside it, once built.
+   * - R33
+     - CI took 70 minutes on 8 cores and about 500 CPU-minutes, and could
+       not finish on 2 cores.
+     - major
+     - tune_ctrl runs in d_cosim with kit buffers at its outputs, the
+       benches run at xtrtol=7, and simulated time that no row needs is
+       taken out (R37).
+     - The CPU minutes of each configuration that .ci/run prints, recorded
+       in the README. The 110 CPU-minute budget is missed and stands in
+       signoff/pending.
+   * - R34
+     - With en low the chip drew 25.3 uA at tt and 32.6 uA at ff_hot.
+     - minor
+     - The reference ladder has a pfet switch driven by pb1, which the
+       disabled bias opens; 2.2 nA at tt and 11.8 nA at ff_hot.
+     - Rows powerdown_current (tt) and powerdown_current_hot (printed at
+       ff_hot), with tune_ctrl's gates at transistor level.
+   * - R35
+     - A dac_bridge is an ideal source, so the resets and code lines could
+       switch the analog blocks with ideal edges at a fixed level.
+     - major
+     - Every input of the RTL is an adc_bridge at VDD/2 with the gates'
+       pin capacitance from the kit's Liberty, and every output a
+       dac_bridge at the corner's supply into a kit buffer (buf_4 on rst
+       and rstb, buf_2 on the code lines and ready).
+     - Every whole-circuit bench; row logic_gates_skew and the others of
+       logic_gates at the three corners.
+   * - R36
+     - The fifth order's wider trim asks alpha to cover 0.28 to 0.79, beyond
+       the gate drivers' headroom at ff, 1.62 V, 85 C.
+     - major
+     - Open: built with the fifth-order version (signoff/pending,
+       blatune5).
+     - End-code runs of the fifth-order filter, once built.
+   * - R37
+     - Priced at the plan's ceilings, the third order's configurations
+       needed about 130 CPU-minutes.
+     - critical
+     - trim_step leaves CI for ``make trim-step``; noise settles for 16 us;
+       tone runs 38 us with its window after ready; response runs 32 us,
+       with the settling check on a window 2 us earlier; the model fault
+       runs at tt only, on row model_agreement_typical; logic_gates loads
+       clkin with clkgen's pin capacitance.
+     - The run times of doc/simulation.rst and the CPU minutes that
+       .ci/run prints.
+   * - R38
+     - The fifth order's offset gains give about 3.9 mV of output offset
+       sigma against 4 mV with the shared ota.
+     - major
+     - Open: built with the fifth-order version (signoff/pending,
+       blatune5).
+     - offset_sigma of blatune5, once built.
+   * - R39
+     - Without a timescale the RTL never leaves time zero in d_cosim, and
+       unbridged trim pins would load 0000.
+     - major
+     - rtl/tune_ctrl.sv carries ```timescale 1ns/1ps``, every input is
+       bridged, and the tone bench prints the release and ready in clocks.
+     - Row tone_ready (exactly 128 clocks at the three corners) and the
+       supply ramp of logic_gates.
+   * - R40
+     - The clock kept running into clkbuf_4 and clkdet with en low, and the
+       logic's own leakage would drop out of a d_cosim run.
+     - minor
+     - An and2_4 of clk and en replaces the clock buffer, and powerdown
+       runs tune_ctrl's gates.
+     - Rows powerdown_current and powerdown_current_hot.
+   * - R41
+     - At 10 MHz the phases fall below 50 ns, and the op amps' lag moves the
+       corner by about 1% per 1.6 MHz of clock.
+     - minor
+     - Open: response runs at 6.4 and 9.6 MHz at tt and ss_cold follow with
+       the corner's work.
+     - Recorded in doc/crossings.rst, once run.

@@ -305,3 +305,107 @@ Cause: the bench was written when the pins drove the C1 arrays directly.
 
 Fix: the bench moves the pin at 11.94 us, in the clock's low phase, so
 the code loads on the 12 us edge as before.
+
+tune_ctrl in d_cosim no faster than its gates
+---------------------------------------------
+
+With tune_ctrl's RTL in d_cosim in place of its gates, the tone bench (60 us
+at tt) took 982 s of CPU against 838 s with the gates, and the response
+bench 627 s against 572 s.
+
+Cause: ngspice lowers trtol from 7 to 1 in any circuit that holds XSPICE
+devices ("Reducing trtol to 1 for xspice 'A' devices" in the run log), so
+the bridges alone doubled the timepoints. A 6 us cut of the response bench
+took 6067 accepted timepoints with the bridges and 3719 with the resets
+driven by sources, and a clock buffer with one adc_bridge behind it
+stepped exactly as the same deck without the bridge at trtol=1.
+
+Fix: the configurations set ``xtrtol=7``, ngspice's own override, after the
+tone and response figures were shown to agree with those at trtol=1
+(doc/simulation.rst). The same runs take about half the time.
+
+The noise bench voided under d_cosim
+------------------------------------
+
+The first noise run with tune_ctrl in d_cosim printed its dynamic range,
+but signoff voided it on "mismatched XSPICE/co-simulator input counts: 8/0".
+
+Cause: after its transient the bench sets the circuit up again for .op and
+.noise, and Icarus can't be started a second time in one ngspice run.
+
+Fix: the noise bench runs tune_ctrl's gates, which it only needs to settle
+the loops before the copy of the filter is measured.
+
+ready after 48 clocks at ff_hot on the gates' bench
+---------------------------------------------------
+
+At ngspice's default trtol the logic_gates bench counted 48 clocks at ff_hot
+(42 on the supply ramp), where tt and ss_cold counted 128.
+
+Cause: count0's flip-flop also passed D on the falling clock edge, so bit 0
+stuck at 1. The simulator crossed the falling edge of clkin in about two
+0.3 ns steps, which span the cell's internal clock inversion.
+
+Fix: the bench sets ``.option trtol=1``, and counts exactly at all three
+corners. ``method=gear`` and trtol=3 also counted right in a 6 us run at
+ff_hot, but moved the clock-to-output delay by up to 77 and 21 ps.
+
+The gates' bench took 15 minutes a corner
+-----------------------------------------
+
+The first logic_gates bench took 14 to 17 minutes a corner.
+
+Cause: it loaded clkin and rstb with clkgen, whose phase edges doubled the
+timepoints of a 6 us cut at ff_hot (79 s against 45 s with clkgen as its
+pin capacitance).
+
+Fix: clkgen is replaced by its pins' capacitance from the kit's Liberty
+(5.6 fF on clkin, 3.6 fF on rstb), because the clkgen bench covers its
+phases, and the two runs end 0.9 and 1.4 us after the latest ready. A
+corner now takes about 5 minutes.
+
+Supply ramps started from a powered operating point
+---------------------------------------------------
+
+On its first ramp the logic_gates run logged "vdd: dc value used for op
+instead of transient time=0 value".
+
+Cause: the supplies are written ``dc {vdd} pwl(0 {vdd})``, and the ramp
+benches altered only the waveform, so the transient started from an
+operating point at full supply with en low and then stepped the supply to
+0. reset_ramp and supply_ramp had the same fault, so their reset margins
+were taken from a supply that fell before it rose.
+
+Fix: the ramp benches set the dc values of vdd and vaux to 0 as well.
+
+Power-down current of 25 uA
+---------------------------
+
+With en low and the clock running the chip drew 25.3 uA at tt and 32.6 uA at
+ff_hot. Measured a block at a time (a 0 V source in each supply), 20.5 uA
+flowed through the reference ladder, 13.7 uA of it through the tuner's reset
+switches into the gate-line and master networks, and 3.4 uA charged clkin,
+its wire and clkdet's differentiator at 8 MHz.
+
+Fix: a pfet_01v8 at the top of the ladder (w=200, l=0.5), whose gate is pb1,
+so the disabled bias opens it, and an and2_4 of clk and en at the clock
+input in place of clkbuf_4. The current fell to 2.2 nA at tt and 11.8 nA at
+ff_hot (``signoff sim signoff/blatune.toml powerdown --corner tt``, schematic
+with the gates at transistor level). A first switch, a pfet_01v8_lvt of
+w=60 and l=0.35, left 7.2 uA at ff_hot, where it leaks 12 uA with its drain
+at vss; the standard device at l=0.5 leaks 0.09 nA there and drops 2 mV at
+10 uA with the bias diode's Vsg on its gate.
+
+Start-up 1.1 us slower after power-down
+---------------------------------------
+
+With the ladder switched off in power-down, startup rose from 5.15 to
+6.28 us at tt and from 4.31 to 5.56 us at ff_hot (0.11 us at ss_cold).
+
+Cause: the gate lines and the master now start from 0 V at enable. The
+resets aim them at ladder taps of about 28 kohm, which the F-loop amplifier
+and the master op amp push through the reset switches, so the state at the
+release depends on where the lines started (vgcm 1.70 V against 1.58 V).
+
+Not mended: any voltage held on those lines in power-down costs current,
+and the start-up row has 34 us of margin.

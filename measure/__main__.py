@@ -36,8 +36,8 @@ def multitone(args, folder):
     time = data["time"]
     tones = args.spacing * np.arange(1, args.count + 1)
     gains, mean = response.tone_gains(time, data["source"], data["out"], tones, args.start, args.stop)
-    # the same corner half a window earlier shows whether tuning still moves it
-    shift = (args.stop - args.start) / 2
+    # the same corner a little earlier shows whether tuning still moves it
+    shift = args.shift if args.shift is not None else (args.stop - args.start) / 2
     earlier = response.tone_gains(time, data["source"], data["out"], tones, args.start - shift, args.stop - shift)[0]
     return {
         "fc_error_pct": response.corner_error_pct(tones, gains),
@@ -108,6 +108,7 @@ def main(argv=None):
     many.add_argument("--count", type=int, default=20)
     many.add_argument("--start", type=float, default=20e-6)
     many.add_argument("--stop", type=float, default=40e-6)
+    many.add_argument("--shift", type=float, help="how much earlier the second window starts (default: half the window)")
     many.set_defaults(work=multitone)
 
     trim = benches.add_parser("step", help="overshoot of vcp - vcn after a trim step, and the margin it implies")

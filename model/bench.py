@@ -33,7 +33,7 @@ GATE_LOW = 0.8
 LARGE_VDS = 0.04
 CORNER_TEST_HZ = 500e3
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset xtrtol=7\n"
 MODEL_SOURCES = ["model/blatune.sv", "model/filter.sv", "model/tuner.sv", "rtl/tune_ctrl.sv"]
 RESISTOR_1P41 = "sky130_fd_pr__res_high_po_1p41"
 
@@ -47,7 +47,7 @@ class BenchError(Exception):
 def expand(path, seen=None):
     """A SPICE file with its project includes written in place."""
     lines = []
-    for line in (ROOT / path).read_text().splitlines():
+    for line in (ROOT / path).read_text().replace("$ROOT", str(ROOT)).splitlines():
         match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.I)
         if match and not match.group(1).startswith("/"):
             lines += expand(match.group(1))
@@ -544,7 +544,7 @@ def run_model(folder, testbench, plusargs=()):
 
 def corner_of(folder, name):
     result = subprocess.run([sys.executable, "-m", "measure", "response", "--file", str(folder / name),
-                             "--start", "20e-6", "--stop", "40e-6"], cwd=ROOT, capture_output=True, text=True)
+                             "--start", "12e-6", "--stop", "32e-6", "--shift", "2e-6"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"measure failed on {folder / name}: {result.stderr.strip()}")
     return printed(result.stdout, "fc_error_pct")

@@ -1,3 +1,5 @@
+`timescale 1ns/1ps
+
 module tune_ctrl (
   input  logic       clk,
   input  logic       en,

@@ -1,17 +1,25 @@
 .include "spice/filter.spice"
 .include "spice/tuner.spice"
-.include "build/logic/tune_ctrl.spice"
 
 .subckt blatune vinp vinn voutp voutn vcm clk iref en trim0 trim1 trim2 trim3 ready vdd vss
 
 xbias iref en nb1 nb2 pb1 pb2 zb bias_ok vdd vss bias
 
-* clock input buffer for clkgen, clkdet and tune_ctrl
-xclkbuf clk vss vss vdd vdd clkin sky130_fd_sc_hd__clkbuf_4
+* clock input for clkgen, clkdet and tune_ctrl, held low while en is low
+xclkgate clk en vss vss vdd vdd clkin sky130_fd_sc_hd__and2_4
 
 * resets held while en, bias_ok or clk_ok is low; ready 128 clocks after release
 xclkdet clkin en pb1 clk_ok vdd vss clkdet
-xctrl clkin en bias_ok clk_ok trim0 trim1 trim2 trim3 rst rstb code0 code1 code2 code3 readyq vdd vss tune_ctrl
+* tune_ctrl is the bench's: its RTL in d_cosim, or its gate netlist
+xctrl clkin en bias_ok clk_ok trim0 trim1 trim2 trim3 rstq rstbq codeq0 codeq1 codeq2 codeq3 readyq vdd vss tune_ctrl
+
+* its outputs to the analog nets
+xbrst rstq vss vss vdd vdd rst sky130_fd_sc_hd__buf_4
+xbrstb rstbq vss vss vdd vdd rstb sky130_fd_sc_hd__buf_4
+xbcode0 codeq0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+xbcode1 codeq1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
+xbcode2 codeq2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
+xbcode3 codeq3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
 xready readyq vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
 
 xfilter vinp vinn voutp voutn y1p y1n y1p y1n y2p y2n y2p y2n voutp voutn vcmr vrefp vrefn xmp xmn smp smn vcp vcn

@@ -17,7 +17,12 @@ xlad8 ftp2 ftp1 vss sky130_fd_pr__res_high_po_1p41 l=15.08
 xlad9 vrefpt ftp2 vss sky130_fd_pr__res_high_po_1p41 l=15.08
 xlad10 vocm vrefpt vss sky130_fd_pr__res_high_po_0p35 l=67.17
 xlad11 vstart vocm vss sky130_fd_pr__res_high_po_0p35 l=6.27
-xlad12 vdd vstart vss sky130_fd_pr__res_high_po_0p35 l=38.83
+xlad12 ladtop vstart vss sky130_fd_pr__res_high_po_0p35 l=38.83
+
+* ladder switch, open while en is low, when the disabled bias holds pb1 at
+* vdd. A standard device at l=0.5, because lvt or minimum-length ones leak
+* microamps at ff_hot, and wide enough to drop only 2 mV at 10 uA.
+xladsw ladtop pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * reference buffers; each output device (wo) is sized for the DC current
 * that its buffer delivers, vrefp about 11 uA out and vrefn as much in

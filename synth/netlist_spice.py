@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
 POWER = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
@@ -16,6 +17,21 @@ def kit_pin_orders(path):
         if len(words) > 1 and words[0].lower() == ".subckt":
             orders[words[1]] = words[2:]
     return orders
+
+
+def liberty_pin_capacitance(path):
+    """Each cell's input-pin capacitance in pF, keyed by (cell, pin)."""
+    capacitance, cell, pin = {}, None, None
+    with open(path) as liberty:
+        for line in liberty:
+            if found := re.match(r'\s*cell\s*\(\s*"?(\w+)"?\s*\)', line):
+                cell, pin = found.group(1), None
+            elif found := re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line):
+                pin = found.group(1)
+            elif pin and (found := re.match(r"\s*capacitance\s*:\s*([0-9.eE+-]+)", line)):
+                capacitance.setdefault((cell, pin), float(found.group(1)))
+                pin = None
+    return capacitance
 
 
 def net_name(name):
@@ -78,7 +94,11 @@ def main():
     parser.add_argument("kit", help="the kit's sky130_fd_sc_hd.spice, for each cell's pin order")
     parser.add_argument("output")
     parser.add_argument("--top", default="tune_ctrl")
+    parser.add_argument("--liberty", help="the kit's Liberty, for the input pins' capacitance")
+    parser.add_argument("--pins", help="also write a subcircuit of each input's pin capacitance here")
     args = parser.parse_args()
+    if bool(args.liberty) != bool(args.pins):
+        parser.error("--liberty and --pins go together")
 
     orders = kit_pin_orders(args.kit)
     ports, assigns, cells = read_netlist(args.netlist, args.top)
@@ -108,6 +128,33 @@ def main():
         lines.append(f"x{instance} {' '.join(nodes)} {cell}")
     lines.append(f".ends {args.top}")
     with open(args.output, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+    if args.pins:
+        write_pin_loads(args, ports, aliases, cells)
+
+
+def write_pin_loads(args, ports, aliases, cells):
+    """The gates' input-pin capacitance on each input port, for a simulation that
+    runs the RTL in their place."""
+    capacitance = liberty_pin_capacitance(args.liberty)
+    load = {}
+    for cell, instance, pins in cells:
+        for pin, net in pins.items():
+            if net and (cell, pin) in capacitance:
+                net = aliases.find(net)
+                load[net] = load.get(net, 0.0) + capacitance[(cell, pin)]
+    declared = re.findall(r"\binput\s+(?:\[[^]]*\]\s*)?([^;]+);", open(args.netlist).read())
+    inputs = [port for port in ports if port in {net_name(name) for name in declared}]
+    missing = [port for port in inputs if port not in load]
+    if not inputs or missing:
+        sys.exit(f"inputs {missing or ports} drive no pin with a capacitance in {args.liberty}")
+    lines = [f"* input-pin capacitance of {args.top}'s gates, from {Path(args.liberty).name};",
+             "* written by synth/netlist_spice.py",
+             f".subckt {args.top}_pins {' '.join(inputs)} vss"]
+    lines += [f"c{port} {port} vss {load[port] * 1e3:.3f}f" for port in inputs]
+    lines.append(f".ends {args.top}_pins")
+    with open(args.pins, "w") as out:
         out.write("\n".join(lines) + "\n")
 
 

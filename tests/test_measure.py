@@ -288,3 +288,24 @@ def test_noise_bands(tmp_path):
     signal = 0.8 / (2 * math.sqrt(2))
     assert figures["dr_500k_db"] == pytest.approx(20 * math.log10(signal / (10e-9 * math.sqrt(500e3 - 100))), abs=0.01)
     assert figures["dr_band_db"] < figures["dr_500k_db"]
+
+
+@pytest.mark.parametrize("early_corner", [470e3, 530e3])
+def test_corner_shift_sees_a_response_still_settling(tmp_path, monkeypatch, capsys, early_corner):
+    time = uneven_time(32e-6)
+    tones, source, settled = multitone(time, lambda f: bessel(f, 500e3))
+    early = multitone(time, lambda f: bessel(f, early_corner))[2]
+    gate = np.full_like(time, 1.4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    window = ["response", "--start", "12e-6", "--stop", "32e-6", "--shift", "4e-6"]
+
+    shifts = {}
+    for change in (7e-6, 10e-6):
+        write_wrdata(tmp_path / "response.dat", time, source, np.where(time < change, early, settled), gate, gate - 0.2)
+        assert main(window) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        assert float(printed["fc_error_pct"]) == pytest.approx(0, abs=0.05)
+        shifts[change] = float(printed["fc_shift_pct"])
+
+    assert shifts[7e-6] == pytest.approx(0, abs=0.01)
+    assert abs(shifts[10e-6]) > 0.2

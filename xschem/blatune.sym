@@ -4,6 +4,7 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 spice_sym_def=".include spice/blatune.spice
+.include build/logic/tune_ctrl.spice
 .include build/blatune_leaves.spice"
 }
 V {}
