@@ -9,22 +9,22 @@ save v(voutp) v(voutn) v(xdut.vcp) v(xdut.vcn) v(iref) v(vdd) i(vdd)
 + v(xdut.xfilter.xslice1.x1p) v(xdut.xfilter.xslice1.x1n)
 + v(xdut.xfilter.xint2.x2p) v(xdut.xfilter.xint2.x2n)
 + v(xdut.xfilter.xint3.x3p) v(xdut.xfilter.xint3.x3n) v(xdut.rstb) v(ready)
-tran 5n 38u
+tran 5n 41u
 wrdata tone.dat v(voutp)-v(voutn) v(xdut.vcp) v(xdut.vcn)
 
-meas tran idd avg i(vdd) from=28u to=38u
-meas tran vsup avg v(vdd) from=28u to=38u
+meas tran idd avg i(vdd) from=31u to=41u
+meas tran vsup avg v(vdd) from=31u to=41u
 let power_mw = -idd * vsup * 1000
 let x1d = v(xdut.xfilter.xslice1.x1p) - v(xdut.xfilter.xslice1.x1n)
 let x2d = v(xdut.xfilter.xint2.x2p) - v(xdut.xfilter.xint2.x2n)
 let x3d = v(xdut.xfilter.xint3.x3p) - v(xdut.xfilter.xint3.x3n)
-meas tran x1_pp pp x1d from=18u to=38u
-meas tran x2_pp pp x2d from=18u to=38u
-meas tran x3_pp pp x3d from=18u to=38u
+meas tran x1_pp pp x1d from=21u to=41u
+meas tran x2_pp pp x2d from=21u to=41u
+meas tran x3_pp pp x3d from=21u to=41u
 meas tran iref_off_v find v(iref) at=0.9u
-meas tran iref_on_v find v(iref) at=28u
-meas tran vcp_v avg v(xdut.vcp) from=28u to=38u
-meas tran vcn_v avg v(xdut.vcn) from=28u to=38u
+meas tran iref_on_v find v(iref) at=31u
+meas tran vcp_v avg v(xdut.vcp) from=31u to=41u
+meas tran vcn_v avg v(xdut.vcn) from=31u to=41u
 let x1_swing_mv = x1_pp * 500
 let x2_swing_mv = x2_pp * 500
 let x3_swing_mv = x3_pp * 500
@@ -32,8 +32,8 @@ let x3_swing_mv = x3_pp * 500
 * the F loop's settled scale factor, dV over the replica's differential X
 let xmd = v(xdut.xmp) - v(xdut.xmn)
 let refd = v(xdut.vrefp) - v(xdut.vrefn)
-meas tran xm_v avg xmd from=28u to=38u
-meas tran ref_v avg refd from=28u to=38u
+meas tran xm_v avg xmd from=31u to=41u
+meas tran ref_v avg refd from=31u to=41u
 let fm = ref_v / xm_v
 
 * reset release after en, and ready after the release, in clocks of 125 ns

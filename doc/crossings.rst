@@ -444,6 +444,34 @@ Trim codes and the trim step
 The Req loop's AC margin in tuner_loops is 67.3 degrees at ss_cold and 74.5
 degrees at ff_hot (loop d2), beside the estimates above.
 
+The trim step has no row and left CI for its own target, ``make
+trim-step``, which runs it at tt, ss_cold and ff_hot with tune_ctrl in
+d_cosim, the ladder switch and the gated clock input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trim 1000 to 1001: step of vcp - vcn (mV)
+     - 7.14
+     - 5.31
+     - 8.49
+   * - overshoot (%)
+     - 0
+     - 0.26
+     - 0.43
+   * - margin from the overshoot (deg)
+     - 76.3
+     - 73.0
+     - 72.4
+
+With no overshoot the estimate is the critically damped loop's 76.3
+degrees, so the figure at tt is a lower bound. The runs are schematic with
+slice1 extracted (X).
+
 Offset injection
 ----------------
 

@@ -98,7 +98,11 @@ Electrical characteristics
 
 Unless a row says otherwise, the figures come from the sign-off of
 signoff/blatune.toml in a CI run on a clean clone (``.ci/run``), where the
-model bench gives the model's agreement at each corner.
+model bench gives the model's agreement at each corner. The tone bench's
+figures come from ``signoff sim signoff/blatune.toml tone --corner
+tt,ss_cold,ff_hot --samples 0`` with its window after ready (21 to 41 us);
+the CI run, with the window from 18 to 38 us, gave the same figures to the
+digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -110,45 +114,45 @@ model bench gives the model's agreement at each corner.
      - Unit
      - Mark, run
    * - corner against 500 kHz, code 1000
-     - 0.09
-     - 0.09
-     - 1.65
+     - 0.13
+     - 0.13
+     - 1.72
      - %
      - X, row corner_frequency
    * - corner of the model against the transistors
-     - -0.97
-     - -0.15
-     - 0.25
+     - -1.15
+     - -0.25
+     - 0.20
      - %
      - M and X, row model_agreement
    * - corner sigma, 16 mismatch samples at tt
      - 
-     - 2.24
+     - 1.61
      - 
      - %
      - X, row corner_sigma
    * - output offset sigma, 16 mismatch samples at tt
      - 
-     - 2.66
+     - 2.39
      - 
      - mV
      - X, row offset_sigma
    * - passband gain at 50 kHz
      - -0.129
      - -0.068
-     - -0.039
+     - -0.038
      - dB
      - X, row passband_gain
    * - deviation from the Bessel magnitude to 1 MHz
-     - 0.11
-     - 0.20
-     - 0.20
+     - 0.10
+     - 0.19
+     - 0.19
      - dB
      - X, response bench (row at tt)
    * - group-delay variation to 500 kHz
-     - 26.1
-     - 29.4
-     - 30.0
+     - 26.3
+     - 29.1
+     - 29.7
      - ns
      - X, response bench
    * - THD, 100 kHz, 0.8 Vpp output
@@ -164,11 +168,25 @@ model bench gives the model's agreement at each corner.
      - Vpp
      - X, tone bench
    * - start-up, en to gate lines within 1%
-     - 5.39
-     - 6.82
-     - 7.07
+     - 5.56
+     - 6.28
+     - 7.08
      - us
      - X, row startup
+   * - reset release after en
+     - 22
+     - 24
+     - 28
+     - clocks
+     - X, tone bench
+   * - ready after the reset release
+     - 128
+     - 128
+     - 128
+     - clocks
+     - X, row tone_ready; S, rows logic_gates_ready and
+       logic_gates_ramp_ready (tune_ctrl's gates, also on a 10 us supply
+       ramp with en high)
    * - supply power, running
      - 3.01
      - 3.37
@@ -176,11 +194,11 @@ model bench gives the model's agreement at each corner.
      - mW
      - X, tone bench (row at tt)
    * - supply current, en low
-     - 17.95
-     - 25.28
-     - 32.63
+     - 0.0022
+     - 0.0022
+     - 0.0118
      - uA
-     - X, powerdown bench (sweeps/crossings.toml)
+     - X, powerdown bench with tune_ctrl's gates (row at tt, printed at ff_hot)
    * - output noise, 100 Hz to 100 MHz (estimate)
      - 136.4
      - 176.1
@@ -230,7 +248,7 @@ model bench gives the model's agreement at each corner.
      - 
      - X, tone bench
    * - clkdet time-out, clock stopped high
-     - 1.117
+     - 1.118
      - 1.207
      - 1.207
      - us

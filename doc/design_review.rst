@@ -356,7 +356,7 @@ extracted, unless the row names another run.
        needed about 130 CPU-minutes.
      - critical
      - trim_step leaves CI for ``make trim-step``; noise settles for 16 us;
-       tone runs 38 us with its window after ready; response runs 32 us,
+       tone runs 41 us with its window after ready; response runs 32 us,
        with the settling check on a window 2 us earlier; the model fault
        runs at tt only, on row model_agreement_typical; logic_gates loads
        clkin with clkgen's pin capacitance.

@@ -315,10 +315,11 @@ bench 627 s against 572 s.
 
 Cause: ngspice lowers trtol from 7 to 1 in any circuit that holds XSPICE
 devices ("Reducing trtol to 1 for xspice 'A' devices" in the run log), so
-the bridges alone doubled the timepoints. A 6 us cut of the response bench
-took 6067 accepted timepoints with the bridges and 3719 with the resets
-driven by sources, and a clock buffer with one adc_bridge behind it
-stepped exactly as the same deck without the bridge at trtol=1.
+the bridges alone doubled the timepoints. In development runs with
+``rusage``, a 6 us cut of the response deck took 6067 accepted timepoints
+with the bridges and 3719 with the resets driven by sources, and a deck of
+a clock buffer with one adc_bridge behind it stepped exactly as the same
+deck without the bridge at trtol=1.
 
 Fix: the configurations set ``xtrtol=7``, ngspice's own override, after the
 tone and response figures were shown to agree with those at trtol=1
@@ -409,3 +410,21 @@ release depends on where the lines started (vgcm 1.70 V against 1.58 V).
 
 Not mended: any voltage held on those lines in power-down costs current,
 and the start-up row has 34 us of margin.
+
+CI over its CPU budget
+----------------------
+
+The third-order configurations took 142.6 CPU-minutes in a clean-clone CI
+run, against a budget of 110 (26.8 minutes of wall time on 8 cores).
+
+Cause: a whole-circuit run costs about 6 to 9 s of CPU per simulated
+microsecond at xtrtol=7, and CI runs the response bench 19 times (three
+corners and the 16 mismatch samples of the two sigma rows), the tone,
+noise and model benches three times each and logic_gates at trtol=1 three
+times. The response bench alone takes 69 minutes.
+
+Not mended after three attempts: tune_ctrl in d_cosim, which gained nothing
+until xtrtol was set; xtrtol=7, which halved the whole-circuit runs; and
+the shortened benches, the model fault at tt and logic_gates without
+clkgen. The budget stands in signoff/pending, and doc/simulation.rst gives
+each bench's time.

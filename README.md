@@ -14,56 +14,61 @@ The filter is a leapfrog ladder of three fully differential R-MOSFET-C integrato
  clk ----> clkgen --> phi1, phi2 --> tuner: differential SC integrator -> vd -+-> gate driver -> vcp, vcn
  trim[3:0] ------------------------>        F loop on the replica ----> vgcm -+
  iref ---> bias --> nb1 nb2 pb1 pb2 zb      ladder and buffers: vcm, vrefp, vrefn
- en -----> bias (power-down); tune_ctrl releases the resets, ready 16 us on   vcm ---> vcm pin
+ en -----> bias, ladder, clock gate (power-down); tune_ctrl: resets, ready   vcm ---> vcm pin
  clk ----> clkdet: clk_ok holds the resets while the clock stops            ready -> ready pin
 ```
 
 ## Results
 
-Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacitance only) with every other block as its schematic with estimated wire loads; S, a block bench on its schematic; M, the real-number model (beside the transistors where a row compares the two); RTL, tune_ctrl's SystemVerilog in Icarus; flow, tune_ctrl routed by the OpenROAD flow. The three corners are those of a CI run on a clean clone (`.ci/run`, which runs `signoff run` on signoff/blatune.toml, signoff/crossings.toml and signoff/slice1.toml), and the crossings and mismatch sets are the runs of doc/crossings.rst.
+Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacitance only) with every other block as its schematic with estimated wire loads; S, a block bench on its schematic; M, the real-number model (beside the transistors where a row compares the two); RTL, tune_ctrl's SystemVerilog in Icarus; flow, tune_ctrl routed by the OpenROAD flow. In the whole-circuit benches tune_ctrl runs as its RTL in Icarus through ngspice's d_cosim, behind bridges at VDD/2 with its gates' pin loads and in front of kit buffers; its synthesised gates have a transistor-level bench of their own (logic_gates), and run in place of the RTL in the powerdown and noise benches (doc/simulation.rst). The three corners are those of a CI run on a clean clone (`.ci/run`, which runs `signoff run` on signoff/blatune.toml, signoff/crossings.toml and signoff/slice1.toml), and the crossings and mismatch sets are the runs of doc/crossings.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mark | Run |
 |---|---|---|---|---|---|---|
 | THD, 100 kHz, 0.8 Vpp (dBc) | <= -60 | -83.1 | -98.2 | -77.2 | X | CI |
 | THD under mismatch, worst of 16 samples (dBc) | <= -60 | -75.5 |  |  | X | `make mismatch-tone`, before the logic joined |
 | output amplitude of the tone (Vpp) | >= 0.8 | 0.809 | 0.812 | 0.804 | X | CI |
-| corner against 500 kHz (%) | +/-5 | +0.09 | +0.12 | +1.65 | X | CI |
-| model's corner against the transistors' (%) | +/-2 | -0.15 | +0.25 | -0.97 | M, X | CI, model bench |
-| corner sigma, 16 samples (%) | <= 2.5 | 2.24 |  |  | X | CI |
+| corner against 500 kHz (%) | +/-5 | +0.13 | +0.16 | +1.72 | X | CI |
+| model's corner against the transistors' (%) | +/-2 | -0.25 | +0.20 | -1.15 | M, X | CI, model bench |
+| corner sigma, 16 samples (%) | <= 2.5 | 1.61 |  |  | X | CI |
 | corner sigma, 48 samples (%) | <= 2.5 | 1.89 |  |  | X | `make mismatch-response`, before the logic joined |
-| output offset sigma, 16 samples (mV) | <= 4 | 2.66 |  |  | X | CI |
+| output offset sigma, 16 samples (mV) | <= 4 | 2.39 |  |  | X | CI |
 | output offset sigma, 48 samples (mV) | <= 4 | 2.84 |  |  | X | `make mismatch-response`, before the logic joined |
 | passband gain (dB) | +/-0.5 | -0.07 | -0.04 | -0.13 | X | CI |
-| deviation from the Bessel magnitude (dB) | <= 0.5 | 0.20 | 0.11 | 0.18 | X | CI (row at tt) |
-| group-delay variation to 500 kHz (ns) |  | 29.4 | 30.0 | 26.1 | X | CI |
+| deviation from the Bessel magnitude (dB) | <= 0.5 | 0.19 | 0.10 | 0.19 | X | CI (row at tt) |
+| group-delay variation to 500 kHz (ns) |  | 29.1 | 29.7 | 26.3 | X | CI |
 | supply power (mW) | <= 7 | 3.37 | 3.01 | 3.72 | X | CI (row at tt) |
-| supply current with en low (uA) |  | 25.3 | 18.0 | 32.6 | X | powerdown, sweeps/crossings.toml |
-| start-up (us) | <= 40 | 6.82 | 7.07 | 5.39 | X | CI |
+| supply current with en low, clock running (uA) | <= 1 at tt | 0.0022 |  | 0.0118 | X | CI, powerdown (tune_ctrl's gates) |
+| start-up (us) | <= 40 | 6.28 | 7.08 | 5.56 | X | CI |
+| reset release after en (clocks) |  | 24 | 28 | 22 | X | CI, tone |
+| ready after the release (clocks) | 128 | 128 | 128 | 128 | X | CI, tone |
+| ready after the release, tune_ctrl's gates (clocks) | 128 | 128 | 128 | 128 | S | CI, logic_gates |
+| the same on a 10 us supply ramp with en high (clocks) | 128 | 128 | 128 | 128 | S | CI, logic_gates |
+| rst against rstb at the release, gates, supply up and on the ramp (ns) | <= 1 | 0.035, 0.051 | 0.16, 0.16 | 0.039, 0.058 | S | CI, logic_gates |
 | op-amp differential phase margin (deg) | >= 55 | 61.3 | 65.4 | 58.9 | X | CI |
 | op-amp common-mode phase margin, AC (deg) | >= 50 | 71.2 | 94.4 | 70.1 | X | CI |
 | op-amp common-mode margin from a step, estimate (deg) |  | 68.7 | 67.1 | 69.6 | X | CI |
 | tuning-loop phase margin, AC (deg) | >= 45 | 57.5 | 52.2 | 57.3 | X | CI |
-| tuning-loop margin from a trim step, estimate (deg) |  |  | 70.4 | 72.5 | X | `make crossings-stress`, before the logic joined |
+| tuning-loop margin from a trim step, estimate (deg) |  | 76.3 | 73.0 | 72.4 | X | `make trim-step` |
 | dynamic range, 100 Hz to 100 MHz, estimate (dB) | >= 70 (stretch) | 64.1 | 66.3 | 62.4 | X | CI, missed |
 | dynamic range to 500 kHz, estimate (dB) |  | 71.3 | 73.0 | 69.8 | X | CI |
 | F of the master (Fm) | 4 +/-1% | 3.990 | 3.998 | 3.975 | X | CI |
-| clkdet time-out, clock stopped high (us) | 0.5 to 2 | 1.207 | 1.117 | 1.206 | S | CI |
+| clkdet time-out, clock stopped high (us) | 0.5 to 2 | 1.207 | 1.118 | 1.205 | S | CI |
 | clkdet time-out, clock stopped low (us) | 0.5 to 2 | 1.145 | 1.055 | 1.143 | S | CI |
 | slice1 loop phase margin, extracted (deg) | >= 55 | 64.5 | 66.1 | 65.4 | X | CI, slice1 |
 | slice1 DRC, LVS, extraction | pass | pass |  |  | X | CI, slice1 |
-| resets held past the bias on a supply ramp (us) | >= 0 |  | 2.89 | 1.21 (1.02 at 1.62 V) | X | CI, crossings |
+| resets held past the bias on a supply ramp (us) | >= 0 |  | 2.88 | 1.21 (1.01 at 1.62 V) | X | CI, crossings |
 | failed checks of the logic bench | 0 | 0 |  |  | M | CI, Icarus |
 | tune_ctrl outputs unknown after reset | 0 | 0 |  |  | RTL | CI, Icarus |
 | tune_ctrl slack, slow and fast corners, routed (ns) | >= 0 | 0.69, 0.21 |  |  | flow | CI, OpenROAD |
 | tune_ctrl routing and antenna violations | 0 | 0 |  |  | flow | CI, OpenROAD |
 
-The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. doc/datasheet.rst is the reference manual, with the pins, the electrical table over the corners, the trim codes, the model's THD against frequency and its long spectrum.
+The rows of the tone bench (THD, amplitude, power, start-up, Fm, release and ready) come from `signoff sim signoff/blatune.toml tone --corner tt,ss_cold,ff_hot --samples 0` with its window after ready (21 to 41 us); the CI run, made with the window from 18 to 38 us, gave the same figures to the digits shown. The 16 mismatch samples differ from the earlier sets because every device added or removed moves the draws, so the sigma figures of CI and of the 48-sample runs are separate estimates. The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. doc/datasheet.rst is the reference manual, with the pins, the electrical table over the corners, the trim codes, the model's THD against frequency and its long spectrum.
 
 ![slice1 as drawn](doc/slice1_layout.png)
 
 slice1, INT1 with the master's replica quad, drawn by `layout/slice1.tcl` (204 x 154 um): the op amp on the left with its halves mirrored, the quads, lead devices and resistors in the middle, and the integrating capacitors in quarters on the right. It passes the kit's KLayout DRC and Magic's full rules and matches its schematic in netgen (`signoff run signoff/slice1.toml`).
 
-CI took 70 minutes on 8 cores on a clean clone, far above its aim of 30, because tune_ctrl's gate netlist at transistor level makes every whole-circuit run about three times as long (doc/failures.rst): the sign-off of signoff/blatune.toml 65 minutes (its spec rows 2744 s, the three planted faults 1124 s), signoff/crossings.toml 291 s and signoff/slice1.toml under a minute. All three configurations end in SIGNOFF PASS, and signoff/pending is empty.
+CI took 27 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 23.2 minutes of wall time and 135.6 CPU-minutes for signoff/blatune.toml (its spec rows 1167 s, the three planted faults 223 s), 2.3 and 6.4 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 142.6 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The 19 response runs take 69 of those minutes, the noise bench 19, tone 16 and logic_gates 14 (doc/simulation.rst has every bench). No run took more than 7.2 minutes among eight side by side (noise at ss_cold). All three configurations end in SIGNOFF PASS; signoff/pending lists the fifth-order version, the open findings of the design review and the CPU budget.
 
 ## Set-up and use
 
@@ -77,7 +82,7 @@ Run the tests, which build everything (the leaves' netlists, tune_ctrl's gate ne
 
     make test
 
-`make signoff` runs the sign-off of the whole circuit, `make layout` draws slice1, `make model` runs the model bench at tt, `make model-sweeps` runs the model's THD against frequency, long spectrum and trim codes, `make datasheet-plots` draws the transistor runs of the datasheet, `make logic` and `make flow` run tune_ctrl's benches and its OpenROAD flow, `make tb-netlist` netlists the top's xschem testbench, `make crossings` runs the crossings and mismatch sets of doc/crossings.rst (about 130 runs; the two mismatch sets alone took 40 minutes side by side, four jobs each, on 8 cores), and `.ci/run` does what CI does.
+`make signoff` runs the sign-off of the whole circuit, `make layout` draws slice1, `make model` runs the model bench at tt, `make model-sweeps` runs the model's THD against frequency, long spectrum and trim codes, `make datasheet-plots` draws the transistor runs of the datasheet, `make logic` and `make flow` run tune_ctrl's benches and its OpenROAD flow, `make trim-step` runs the trim step at the three corners, `make convergence` compares tone and response at xtrtol=7, trtol=1 and with KLU (doc/simulation.rst), `make tb-netlist` netlists the top's xschem testbench, `make crossings` runs the crossings and mismatch sets of doc/crossings.rst (about 130 runs; the two mismatch sets alone took 40 minutes side by side, four jobs each, on 8 cores), and `.ci/run` does what CI does.
 
 ## Layout of the project
 
@@ -88,12 +93,12 @@ Run the tests, which build everything (the leaves' netlists, tune_ctrl's gate ne
 | synth/ | tune_ctrl's synthesis onto the kit's cells and its SPICE netlist |
 | flow/ | tune_ctrl through the stock OpenROAD flow |
 | model/ | the real-number model, its bench and its sweeps |
-| spice/ | levels above the leaves: slice1, integ2, integ3, filter, tuner, blatune, and values.spice from the design script |
+| spice/ | levels above the leaves: slice1, integ2, integ3, filter, tuner, blatune, tune_ctrl_cosim (tune_ctrl's RTL in d_cosim), and values.spice from the design script |
 | design/ | the design script, which solves node scaling and the loading correction |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, with the chip's bench fixture (board.spice) and the chip with tune_ctrl in d_cosim (chip.spice) |
 | measure/ | THD, response and settling measurements used by the benches |
 | layout/ | the Magic script that draws slice1 (`make layout`) and the script that draws its picture (`make layout-png`) |
 | signoff/ | the sign-off configurations (blatune, slice1, crossings), the locked limits and the list of open items |
 | sweeps/ | the configuration of the runs outside CI |
-| doc/ | the datasheet, design review, design failures, crossings and mismatch, and the script that draws the datasheet's transistor plots |
+| doc/ | the datasheet, design review, design failures, crossings and mismatch, simulation settings and run time, and the script that draws the datasheet's transistor plots |
 | tests/ | tests of the measurement code and the model, the logic's testbenches, and the planted faults |
