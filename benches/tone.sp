@@ -3,6 +3,9 @@
 
 .include "benches/tone_source.spice"
 
+* same THD and Fm as the default solver in three quarters of the time
+.options klu
+
 .control
 save v(voutp) v(voutn) v(xdut.vcp) v(xdut.vcn) v(iref) v(vdd) i(vdd)
 + v(xdut.xmp) v(xdut.xmn) v(xdut.vrefp) v(xdut.vrefn)

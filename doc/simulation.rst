@@ -84,9 +84,12 @@ Every figure moves by less than the bounds set for convergence (0.2% on the
 corner, 0.002 on Fm, 1 dB on THD), so the configurations set
 ``set xtrtol=7`` (``[spice] init``), and the model bench writes the same
 line into the .spiceinit of its transistor runs. KLU gives the same figures
-within 0.03%, and runs the tone bench in three quarters of the time but the
-response bench, which CI runs 23 times with the model bench's, in three times the time, so the
-benches keep the default solver.
+within 0.03%. It runs the tone bench in three quarters of the time, so
+tone.sp selects it (``.options klu``), but the response bench, which CI runs
+23 times with the model bench's, in three times the time, so response and
+the other benches keep the default solver. The tone runs of the first two
+columns were made before tone.sp selected KLU; ``make convergence`` now runs
+tone with KLU in every column.
 ``.option bypass=1`` was also tried, because it took a 6 us cut of the
 response bench from 74 to 43 s. In tone runs at trtol=1 (``signoff sim`` with
 ``[spice] options = "bypass=1"``, made while the ladder switch was being
