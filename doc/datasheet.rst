@@ -98,11 +98,7 @@ Electrical characteristics
 
 Unless a row says otherwise, the figures come from the sign-off of
 signoff/blatune.toml in a CI run on a clean clone (``.ci/run``), where the
-model bench gives the model's agreement at each corner. The tone bench's
-figures come from ``signoff sim signoff/blatune.toml tone --corner
-tt,ss_cold,ff_hot --samples 0`` with its window after ready (21 to 41 us);
-the CI run, with the window from 18 to 38 us, gave the same figures to the
-digits shown.
+model bench gives the model's agreement at each corner.
 
 .. list-table::
    :header-rows: 1

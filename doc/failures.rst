@@ -414,17 +414,17 @@ and the start-up row has 34 us of margin.
 CI over its CPU budget
 ----------------------
 
-The third-order configurations took 142.6 CPU-minutes in a clean-clone CI
-run, against a budget of 110 (26.8 minutes of wall time on 8 cores).
+The third-order configurations took 131.2 CPU-minutes in a clean-clone CI
+run, against a budget of 110 (23 minutes of wall time on 8 cores).
 
 Cause: a whole-circuit run costs about 6 to 9 s of CPU per simulated
 microsecond at xtrtol=7, and CI runs the response bench 19 times (three
 corners and the 16 mismatch samples of the two sigma rows), the tone,
 noise and model benches three times each and logic_gates at trtol=1 three
-times. The response bench alone takes 69 minutes.
+times. The response bench alone takes 60 minutes.
 
 Not mended after three attempts: tune_ctrl in d_cosim, which gained nothing
 until xtrtol was set; xtrtol=7, which halved the whole-circuit runs; and
-the shortened benches, the model fault at tt and logic_gates without
-clkgen. The budget stands in signoff/pending, and doc/simulation.rst gives
+the shortened benches, the model fault at tt, logic_gates without
+clkgen and KLU in tone. The budget stands in signoff/pending, and doc/simulation.rst gives
 each bench's time.

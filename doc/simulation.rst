@@ -126,56 +126,58 @@ run). A run's CPU time equals its wall time within a few percent.
    * - response
      - whole circuit, 32 us
      - 19 (three corners, 16 mismatch samples at tt)
-     - 287
-     - 4135
+     - 216
+     - 3577
    * - noise
      - whole circuit with tune_ctrl's gates, 16 us, then .op and .noise
      - 3
-     - 430
-     - 1141
-   * - tone
-     - whole circuit, 38 us (41 us since)
-     - 3
-     - 333
-     - 961
+     - 440
+     - 1129
    * - logic_gates
      - tune_ctrl's gates with clkdet and bias, 21.5 and 28.5 us at trtol=1
      - 3
-     - 289
-     - 853
+     - 314
+     - 902
    * - model
      - block runs, the model, and the response deck on the transistors
      - 3, and 1 for its planted fault
-     - 221
-     - 649
+     - 246
+     - 664
+   * - tone
+     - whole circuit, 41 us, KLU
+     - 3
+     - 203
+     - 583
    * - reset_ramp (signoff/crossings.toml)
      - whole circuit on a supply ramp, 24 us
      - 3
-     - 135
-     - 381
+     - 104
+     - 303
    * - tuner_loops, ota_loop
      - AC loops and common-mode steps
      - 6, and 3 for the op amp's planted fault
-     - 43
-     - 186
+     - 42
+     - 180
    * - powerdown
      - whole circuit with tune_ctrl's gates and en low, 10 us
      - 2
-     - 36
-     - 69
+     - 37
+     - 72
    * - flow, logic, clkdet, slice1_loop
      - OpenROAD, Icarus and short block runs
      - 8
      - 55
-     - 116
+     - 117
 
-The three configurations took 142.6 CPU-minutes (135.6 for
-signoff/blatune.toml with its three planted faults in 223 s, 6.4 for
-signoff/crossings.toml and 0.5 for signoff/slice1.toml) and 25.7 minutes of
-wall time after the build. The response bench alone takes 69 of those
+The three configurations took 131.2 CPU-minutes (125.6 for
+signoff/blatune.toml with its three planted faults in 199 s, 5.1 for
+signoff/crossings.toml and 0.5 for signoff/slice1.toml) and 22.2 minutes of
+wall time after the build. The response bench alone takes 60 of those
 minutes, because the 16 mismatch samples of the sigma rows run it whole. The
 budget of 110 CPU-minutes is missed, and stands in signoff/pending with
 what was tried: tune_ctrl in d_cosim (no gain until xtrtol was set), the
 benches at xtrtol=7 (half the time), and the shortened windows, the model
-fault at tt and the lighter logic_gates bench (this table). On a machine of
-two cores the same work comes to about 75 minutes, inside CI's 120.
+fault at tt, the lighter logic_gates bench and KLU in tone (this table).
+An earlier CI run, with tone at 38 us on the default solver, took 142.6
+CPU-minutes. On a machine of two cores the same work comes to about 70
+minutes, inside CI's 120.

@@ -62,13 +62,13 @@ Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacit
 | tune_ctrl slack, slow and fast corners, routed (ns) | >= 0 | 0.69, 0.21 |  |  | flow | CI, OpenROAD |
 | tune_ctrl routing and antenna violations | 0 | 0 |  |  | flow | CI, OpenROAD |
 
-The rows of the tone bench (THD, amplitude, power, start-up, Fm, release and ready) come from `signoff sim signoff/blatune.toml tone --corner tt,ss_cold,ff_hot --samples 0` with its window after ready (21 to 41 us); the CI run, made with the window from 18 to 38 us, gave the same figures to the digits shown. The 16 mismatch samples differ from the earlier sets because every device added or removed moves the draws, so the sigma figures of CI and of the 48-sample runs are separate estimates. The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. doc/datasheet.rst is the reference manual, with the pins, the electrical table over the corners, the trim codes, the model's THD against frequency and its long spectrum.
+The 16 mismatch samples differ from the earlier sets because every device added or removed moves the draws, so the sigma figures of CI and of the 48-sample runs are separate estimates. The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. doc/datasheet.rst is the reference manual, with the pins, the electrical table over the corners, the trim codes, the model's THD against frequency and its long spectrum.
 
 ![slice1 as drawn](doc/slice1_layout.png)
 
 slice1, INT1 with the master's replica quad, drawn by `layout/slice1.tcl` (204 x 154 um): the op amp on the left with its halves mirrored, the quads, lead devices and resistors in the middle, and the integrating capacitors in quarters on the right. It passes the kit's KLayout DRC and Magic's full rules and matches its schematic in netgen (`signoff run signoff/slice1.toml`).
 
-CI took 27 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 23.2 minutes of wall time and 135.6 CPU-minutes for signoff/blatune.toml (its spec rows 1167 s, the three planted faults 223 s), 2.3 and 6.4 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 142.6 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The 19 response runs take 69 of those minutes, the noise bench 19, tone 16 and logic_gates 14 (doc/simulation.rst has every bench). No run took more than 7.2 minutes among eight side by side (noise at ss_cold). All three configurations end in SIGNOFF PASS; signoff/pending lists the fifth-order version, the open findings of the design review and the CPU budget.
+CI took 23 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 20.2 minutes of wall time and 125.6 CPU-minutes for signoff/blatune.toml (its spec rows 1010 s, the three planted faults 199 s), 1.8 and 5.1 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 131.2 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The 19 response runs take 60 of those minutes, the noise bench 19, logic_gates 15 and tone 10 (doc/simulation.rst has every bench). No run took more than 7.3 minutes among eight side by side (noise at ss_cold). All three configurations end in SIGNOFF PASS; signoff/pending lists the fifth-order version, the open findings of the design review and the CPU budget.
 
 ## Set-up and use
 
