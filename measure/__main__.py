@@ -99,15 +99,15 @@ def main(argv=None):
     one.add_argument("--file", default="tone.dat")
     one.add_argument("--tone", type=float, default=100e3)
     one.add_argument("--enable", type=float, default=1e-6, help="time at which en rises")
-    one.add_argument("--stop", type=float, default=60e-6, help="end of the run")
+    one.add_argument("--stop", type=float, default=41e-6, help="end of the run")
     one.set_defaults(work=tone)
 
     many = benches.add_parser("response", help="gain, corner, Bessel error and offset of a multi-tone")
     many.add_argument("--file", default="response.dat")
     many.add_argument("--spacing", type=float, default=50e3)
     many.add_argument("--count", type=int, default=20)
-    many.add_argument("--start", type=float, default=20e-6)
-    many.add_argument("--stop", type=float, default=40e-6)
+    many.add_argument("--start", type=float, default=12e-6)
+    many.add_argument("--stop", type=float, default=32e-6)
     many.add_argument("--shift", type=float, help="how much earlier the second window starts (default: half the window)")
     many.set_defaults(work=multitone)
 
