@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
 
-LEAVES := ota ota_ctl ota_se bias rmos_quad c1_array clkgen clkdet
+LEAVES := ota ota_ctl ota_se ota_gate bias rmos_quad c1_array clkgen clkdet
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists gates values planning lvs test typical signoff clean
@@ -90,7 +90,7 @@ crossings: crossings-blocks crossings-whole crossings-stress crossings-offset mi
 
 crossings-blocks: all
 	@mkdir -p build/crossings
-	$(SWEEP) ota_loop tuner_loops clkgen clkdet noise --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	$(SWEEP) ota_loop tuner_loops gate_driver clkgen clkdet noise --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
 
 crossings-whole: all
 	@mkdir -p build/crossings

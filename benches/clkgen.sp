@@ -1,15 +1,17 @@
-* clkgen: phase widths and nonoverlap gaps at 8 MHz, phases loaded as in the tuner
+* clkgen: phase widths and nonoverlap gaps, 8 MHz unless a run sets tclk,
+* phases loaded as in the tuner
 xclk clk en phi1 phi2 vdd 0 clkgen
 
 vdd vdd 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+.param tclk=125n
+vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk / 2 - 1n} {tclk})
 rclk clks clk 50
 ven ens 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren ens en 50
 
-* eight switch gates and the wiring on each phase
+* the C1 and balance switch gates and the wiring on each phase
 cp1 phi1 0 200f
-cp2 phi2 0 200f
+cp2 phi2 0 250f
 
 .control
 let half = @vdd[dc] / 2

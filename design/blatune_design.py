@@ -49,7 +49,7 @@ UNIT_WIDTH_UM = 2.5
 # replica errors is absorbed by the integrating capacitors. The factor puts
 # the -3 dB point of the response bench at 500 kHz at tt with INT1 extracted;
 # doc/crossings.rst gives its parts at every corner.
-CORNER_CORRECTION = 0.981
+CORNER_CORRECTION = 0.966
 
 # kit passives at tt, 27 C, fitted to the kit's models
 RES_HEAD_OHM = 278.0  # res_high_po_1p41: R = head + slope * L

@@ -277,7 +277,8 @@ From ``make crossings-whole``. Start-up counts from en rising at 1 us.
      - 0.22
      - 3.37
 
-Every case meets its rows (THD of -60 dBc, a corner within +/-5%, start-up
+These runs predate the master's repair, and the corner's budget below
+gives the corner at every crossing since. Every case meets its rows (THD of -60 dBc, a corner within +/-5%, start-up
 within 40 us). The corner misses the design goal of +/-2% at two crossings,
 ss_cold_fast_rc (+4.16%) and ff_hot_low_vdd (+2.94%). At ff_hot_low_vdd,
 vcn settles at 1.50 V, above the plan's VDD - 0.15 V, and the corner of the
@@ -287,12 +288,17 @@ settled one, because the tuning settles at 9.3 us there.
 The corner's budget
 -------------------
 
-The noise bench prints the master's settled Req against 1/(fclk C1) and a
-slave quad's small-signal Req against the replica's large-signal one, both
-at the settled gates. Each moves the corner by minus its own figure, and the table gives that move. The
-capacitor factor of the design script (0.981) moves it by +1.94%. What is
-left, the excess phase of the op amps against the lead devices with the
-filter's parasitics, is the measured corner less the three.
+The noise bench prints the master's settled Req against 1/(fclk C1), once
+with the replica's summing nodes at 0.28 VDD and once at the level where the
+master holds them, and a slave quad's small-signal Req against the replica's
+large-signal one, all at the settled gates. Each moves the corner by minus
+its own figure, and the table gives that move. The capacitor factor of the
+design script (0.966) moves it by +3.52%. What is left, the excess phase of
+the op amps against the lead devices with the filter's parasitics, is the
+measured corner less the three. The corner comes from the response bench and
+the rest from the noise bench, both at code 1000 (``signoff sim
+signoff/blatune.toml response --corner tt --samples 0``, likewise noise and
+the other CI corners, and ``sweeps/crossings.toml`` for the crossings).
 
 .. list-table::
    :header-rows: 1
@@ -300,64 +306,229 @@ filter's parasitics, is the measured corner less the three.
    * - Corner
      - corner (%)
      - master (%)
+     - master at its own level (%)
+     - master's level against 0.28 VDD (mV)
      - replica against slave (%)
      - capacitor factor (%)
      - remainder (%)
    * - tt
-     - +0.00
-     - +1.47
-     - -0.01
-     - +1.94
-     - -3.40
+     - +0.01
+     - -0.34
+     - +0.14
+     - -3.9
+     - -0.05
+     - +3.52
+     - -3.11
    * - ss_cold
-     - -0.01
-     - -1.35
+     - +3.13
+     - +0.21
      - +0.35
-     - +1.94
-     - +0.35EM
+     - -2.4
+     - +0.36
+     - +3.52
+     - -0.97
    * - ff_hot
-     - +1.60
-     - +2.76
-     - -0.50
-     - +1.94
-     - -0.50EM
-   * - ff_hot_low_vdd
-     - +2.94
-     - +1.96
-     - -0.49
-     - +1.94
-     - -0.47
-   * - ss_cold_fast_rc
-     - +4.16
-     - +0.93
-     - -0.47
-     - +1.94
-     - +1.76
-   * - ff_hot_slow_rc
-     - +1.95
-     - +1.65
-     - +0.59
-     - +1.94
-     - -2.23
-   * - tt_cold
      - -0.42
-     - +1.60
-     - +0.07
-     - +1.94
-     - -4.03
+     - -1.19
+     - -0.12
+     - -5.5
+     - -0.59
+     - +3.52
+     - -2.15
+   * - ff_hot_low_vdd
+     - +2.52
+     - -0.35
+     - +0.39
+     - -3.9
+     - -0.53
+     - +3.52
+     - -0.12
+   * - ss_cold_fast_rc
+     - +4.73
+     - -0.45
+     - +0.56
+     - -2.8
+     - -0.49
+     - +3.52
+     - +2.15
+   * - ff_hot_slow_rc
+     - +2.48
+     - +0.34
+     - +0.33
+     - -5.8
+     - +0.56
+     - +3.52
+     - -1.93
+   * - tt_cold
+     - -1.28
+     - -0.87
+     - +0.11
+     - -4.8
+     - +0.02
+     - +3.52
+     - -3.95
    * - tt_hot
-     - +0.45
-     - +1.29
-     - +0.03
-     - +1.94
-     - -2.81
+     - +1.13
+     - +0.17
+     - +0.44
+     - -3.3
+     - +0.00
+     - +3.52
+     - -2.57
 
-The master and the replica stay within 2.5% together everywhere, so the
-spread that remains lies in the filter itself: its remainder runs from -4.0%
-cold to +1.8% at ss with the passives low. AC runs of the filter at the
-settled gates of ss_cold and ss_cold_fast_rc (development runs) show the same
-5.6% between the two whether or not INT2 and INT3 have lead devices, so the
-lead devices are not its cause; what is, has not been found.
+The master now holds its Req within 0.6% everywhere (1.2% at ff_hot with
+the replica at 0.28 VDD), so the spread of 6.1% from tt_cold to
+ss_cold_fast_rc lies in the filter itself. The corner meets its +/-5% rows
+everywhere but misses the +/-2% aim at ss_cold, ss_cold_fast_rc,
+ff_hot_low_vdd and ff_hot_slow_rc. At ff_hot_slow_rc the gates still moved
+by 1.2 mV between the response's two windows (0.54% of corner).
+
+The filter's part was split in AC runs of a copy of the filter held at each
+corner's settled gates (development runs with decks of their own, with slice1
+extracted as in the noise bench). Each row
+gives what that part adds to the corner, taking the parts out one after the
+other from the top, with ideal op amps once they are out. The AC copy agrees
+with the transient within 0.2% at tt, ss_cold and ss_cold_fast_rc, and reads
+0.6 to 0.7% low at the two ff corners, where the settled gates of both
+benches agree to 0.1 mV; that difference is not explained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt (%)
+     - ss_cold (%)
+     - ff_hot (%)
+     - ss_cold_fast_rc (%)
+     - ff_hot_low_vdd (%)
+   * - AC copy at the settled gates
+     - -0.16
+     - +3.23
+     - -1.12
+     - +4.65
+     - +1.92
+   * - slice1's drawn parasitics
+     - +0.67
+     - +0.54
+     - +0.86
+     - +0.72
+     - +0.93
+   * - INT1's op amp
+     - +3.27
+     - +3.11
+     - +3.78
+     - +4.00
+     - +4.42
+   * - INT2's op amp
+     - +1.57
+     - +1.99
+     - +2.04
+     - +4.19
+     - +2.80
+   * - INT3's op amp
+     - -0.42
+     - +0.50
+     - -0.02
+     - +2.52
+     - +0.78
+   * - lead devices
+     - -8.26
+     - -8.37
+     - -8.06
+     - -7.97
+     - -8.13
+   * - wires and reset switches
+     - +0.03
+     - +0.03
+     - +0.02
+     - +0.02
+     - +0.02
+   * - quad capacitances
+     - 0.00
+     - -0.02
+     - +0.01
+     - -0.02
+     - +0.01
+   * - res_high_po capacitance
+     - +0.11
+     - +0.09
+     - +0.13
+     - +0.08
+     - +0.13
+   * - Cint's MIM edge against C1's
+     - -0.18
+     - +1.16
+     - -1.46
+     - -1.48
+     - -1.48
+   * - all of the above taken out
+     - +3.04
+     - +4.19
+     - +1.58
+     - +2.61
+     - +2.43
+   * - capacitor factor less master and replica
+     - +3.13
+     - +4.09
+     - +1.74
+     - +2.58
+     - +2.64
+
+With every part out the copy gives the capacitor factor less the master's
+and the replica's figures within 0.2% at every corner, so the time
+constants R Cint hold no hidden error. The op amps lift the corner by 4.4%
+at tt and 10.7% at ss_cold_fast_rc, while the lead devices take back 8.0 to
+8.4% everywhere, and their sum, the filter's own spread, runs from -3.8% at
+tt to +2.7% at ss_cold_fast_rc. The edge term of the kit's MIM model moves
+C1's small units more than the integrating capacitors, by -1.5% with the
+capacitors low and +1.2% with them high. Between ss_cold and ss_cold_fast_rc
+the op amps add 5.1% (INT2 2.2, INT3 2.0, INT1 0.9), the MIM edge -2.7% and
+the master and replica -1.6%. Swapping the op amps' own compensation and
+common-mode passives to the other corner moves the corner by 0.25%, a pF on
+a summing node moves it by 0.35% at every corner, and a one-pole op amp with
+the measured gain at 500 kHz accounts for 1 to 2% only, so the cause of the
+larger lift with slow devices and low passives together lies in the op
+amps' higher poles as the filter loads them, and has not been found. Each op
+amp's loop gain and phase at 500 kHz in the filter at both corners is the
+next run. C1 drawn with the integrating capacitors' unit would remove the
+MIM term, which at ss_cold_fast_rc partly cancels the op amps, and would
+take that crossing to about +6.1%.
+
+The master at the trim codes
+----------------------------
+
+The noise bench at codes 0000 and 1111 (``signoff sim signoff/blatune.toml
+noise --corner ss_cold --samples 0 --at trim3=0``, and ``--at trim0=1 --at
+trim1=1 --at trim2=1`` for 1111) gives the master's Req against
+1/(fclk C1), with the replica's summing nodes at 0.28 VDD and, after the
+slash, at the master's own level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0000 (%)
+     - 1000 (%)
+     - 1111 (%)
+   * - tt
+     - +0.88 / +0.11
+     - +0.34 / -0.14
+     - -0.04 / -0.34
+   * - ss_cold
+     - +0.17 / -0.15
+     - -0.21 / -0.35
+     - -0.52 / -0.54
+   * - ff_hot
+     - +1.87 / +0.40
+     - +1.19 / +0.12
+     - +0.63 / -0.17
+
+At the master's own level the error lies within -0.54 and +0.40% at every
+corner and code, and it falls by about 0.5% from 0000 to 1111 at each
+corner: the larger C1 moves more charge through the same op amp and
+switches in each phi2. The +/-0.3% aim is missed at ss_cold at 1111 and at
+ff_hot at 0000, and, with the replica at 0.28 VDD, at ff_hot at every code,
+where the master holds its summing nodes 5.5 mV below that level.
 
 Stress cases at ss_cold and ff_hot
 ----------------------------------
@@ -472,6 +643,174 @@ With no overshoot the estimate is the critically damped loop's 76.3
 degrees, so the figure at tt is a lower bound. The runs are schematic with
 slice1 extracted (X).
 
+Gate lines at ff_hot_low_vdd
+----------------------------
+
+Each gate driver is an ota_gate amplifier. Its nfet_01v8_lvt pair and
+pfet_01v8_lvt mirror drive a common-source pfet_01v8 of W/L 240/1 against a
+10 uA sink, so the pull-up is the driven device, in moderate inversion.
+A tie of about 190 kohm from each input to the amplifier's supply switch
+lifts the common mode of its resistive sum to about 0.85 V for the pair,
+and the legs of the sums to vss grew from 75.42 to 125.8 um,
+which keeps the feedback factor at 0.24. The gate_driver bench breaks the
+vcp driver's loop at its output, with its sum and gate RC as the load, and
+moves vgcm until the output sits 400, 100 and 50 mV below VDD (``signoff
+sim sweeps/crossings.toml gate_driver --corner tt``, likewise the other
+corners). The ota_se figures come from a development copy of the same
+bench with the former driver and its former sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loop gain at 400 / 100 / 50 mV below VDD, ota_gate (dB)
+     - the same, ota_se (dB)
+     - least margin, ota_gate (deg)
+     - supply, ota_gate (uA)
+   * - tt
+     - 65.5 / 51.6 / 31.9
+     - 58.0 / 31.5 / 21.5
+     - 75.7
+     - 42.1
+   * - ss_cold
+     - 65.0 / 52.0 / 31.7
+     - 59.9 / 34.8 / 24.4
+     - 80.8
+     - 39.2
+   * - ff_hot
+     - 65.2 / 48.9 / 29.9
+     - 55.7 / 28.8 / 18.1
+     - 72.0
+     - 45.5
+   * - ff_hot_low_vdd
+     - 63.0 / 48.0 / 28.9
+     - 54.1 / 28.9 / 19.5
+     - 70.6
+     - 41.4
+
+The supply current counts the ties and the current that the output sends
+into its sum. 50 mV below VDD the output device is in triode, where its
+gm is about its gds at 85 C, so the gain there comes from the first stage
+alone and the crossover falls from 1.4 to 0.7 MHz.
+
+The gate_lines bench starts at code 1111, steps to 1000 at 13 us and to
+0000 at 20 us, and averages each code's lines over its last microsecond
+(``signoff sim signoff/crossings.toml gate_lines --corner
+ff_hot_low_vdd``, likewise ss_cold and ff_hot). The stress benches, which
+start at their code and carry the response's tones, give the same lines
+within 0.5 mV at ff_hot_low_vdd (``signoff sim sweeps/crossings.toml
+trim_0000 --corner ff_hot_low_vdd``, likewise trim_1111).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcp at 1111 / 1000 / 0000 (V)
+     - vcn at 1111 / 1000 / 0000 (V)
+     - least distance below VDD (mV)
+   * - ss_cold
+     - 1.422 / 1.405 / 1.384
+     - 1.313 / 1.332 / 1.355
+     - 198
+   * - ff_hot
+     - 1.515 / 1.487 / 1.454
+     - 1.594 / 1.625 / 1.660
+     - 320
+   * - ff_hot_low_vdd
+     - 1.391 / 1.365 / 1.334
+     - 1.478 / 1.506 / 1.540
+     - 80
+
+The row gate_headroom of ``signoff/crossings.toml`` asks for 100 mV at
+ff_hot_low_vdd and is missed at code 0000, where vcn settles at 1.540 V.
+The drivers reach that level with about 40 dB of loop gain, but the level
+is what the quads need: a unit device there needs 4.7 mV more gate for
+each 1% more conductance, so 100 mV with a little margin needs about 6%
+more conductance per unit at the same gate (a wider unit device or a re-centred
+alpha, through the design script, the lead devices and slice1's layout, at
+the cost of overdrive and so of linearity at every corner). The F loop also
+settles short there, at Fm = 3.82 at code 1000 (3.77 with the ota_se
+drivers, development runs that printed the replica and reference nodes),
+because its own ota_se output at vgcm = 1.44 V runs into the triode region
+of its pull-up: a development run of that amplifier as a follower at
+ff_hot_low_vdd gives 2.7 mV of input error at 1.44 V against 0.5 mV at
+1.2 V. With Fm at 4 the vcn devices would need about 7% more conductance
+again, and vcn would rise by about another 35 mV.
+
+Corner set by the clock
+-----------------------
+
+The master holds Req = 1/(fclk C1), so the corner follows fclk/16. The
+response and noise benches take the clock period as tclk (``signoff sim
+signoff/blatune.toml response --corner tt --samples 0 --at
+tclk=104.1667n``, likewise noise, ss_cold and tclk=156.25n), and the clkgen
+bench the same (``signoff sim signoff/blatune.toml clkgen --corner ss_cold
+--at tclk=104.1667n``). The corner is given against fclk/16, the master as
+the noise bench prints it, with the replica at the level where the master
+holds its summing nodes after the slash.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, clock
+     - corner against fclk/16 (%)
+     - master (%)
+     - least phase (ns)
+     - least gap (ns)
+   * - tt, 6.4 MHz
+     - +0.09
+     - +0.83 / -0.22
+     - 75.89
+     - 1.93
+   * - tt, 8 MHz
+     - +0.01
+     - +0.34 / -0.14
+     - 60.27
+     - 1.93
+   * - tt, 9.6 MHz
+     - +1.26
+     - -0.85 / -0.98
+     - 49.85
+     - 1.93
+   * - ss_cold, 6.4 MHz
+     - +5.09
+     - +0.10 / -0.40
+     - 74.86
+     - 2.79
+   * - ss_cold, 8 MHz
+     - +3.13
+     - -0.21 / -0.35
+     - 59.23
+     - 2.79
+   * - ss_cold, 9.6 MHz
+     - +2.72
+     - -0.62 / -0.59
+     - 48.82
+     - 2.79
+   * - ff_hot, 9.6 MHz
+     -
+     -
+     - 50.34
+     - 1.49
+
+At tt the corner stays within the +/-2% aim over the range. At ss_cold it
+misses the aim at every clock, because the filter's own part of the corner
+is already +3.1% there at 8 MHz (see the corner's budget), and it grows as
+the gates fall with the clock. The master misses +/-0.3% at 9.6 MHz at
+both corners and at 6.4 MHz at tt, where it tracks the replica's continuous
+ramp with a phase that is a larger or smaller share of the clock.
+
+At 9.6 MHz half a clock is 52.08 ns, and clkgen's phases fall below 50 ns
+at tt and ss_cold. Its gaps come from the NOR gates, the output buffers and
+two dlygate4sd3 cells, which take 2.79 ns at ss_cold against 1.49 ns at
+ff_hot. A development copy with the second delay cell of each chain
+replaced by dlygate4sd1 gave 50.08 ns at tt and 1.33 ns gaps at ff_hot,
+while its run at ss_cold measured no phases and was not pursued. With cell delays that scale 1.9 times from
+ff_hot to ss_cold, 50 ns phases at ss_cold leave about 1.1 ns of gap at
+ff_hot against the 1 ns floor, so only a clkgen whose gaps are set by a
+less process-dependent delay can meet both, and the item stays in
+signoff/pending.
+
 Offset injection
 ----------------
 
@@ -533,8 +872,9 @@ Mismatch
 
 From ``make mismatch-response`` and ``make mismatch-tone``: fixed-seed
 mismatch samples at tt, slice1 extracted. Sigma is the samples' standard
-deviation as signoff prints it (n - 1 in the denominator gives the same to
-two figures).
+deviation as signoff prints it (n - 1 in the denominator). The response set
+was run again with the master repaired; the tone set and Fm are from the
+earlier design, before the control logic joined the top.
 
 .. list-table::
    :header-rows: 1
@@ -549,35 +889,35 @@ two figures).
      - row
    * - corner (%)
      - 48
-     - +0.00
-     - +0.29
-     - 1.89
-     - -4.54
-     - +4.85
+     - +0.01
+     - -0.03
+     - 2.43
+     - -5.46
+     - +4.67
      - sigma at most 2.5
    * - output offset (mV)
      - 48
      - 0.00
-     - -0.25
-     - 2.84
-     - -7.20
-     - +6.77
+     - -0.63
+     - 3.00
+     - -7.17
+     - +5.97
      - sigma at most 4
    * - passband gain (dB)
      - 48
      - -0.068
-     - -0.057
-     - 0.047
-     - -0.154
-     - +0.057
+     - -0.065
+     - 0.045
+     - -0.169
+     - +0.015
      - within +/-0.5
    * - Bessel deviation (dB)
      - 48
-     - 0.216
-     - 0.294
-     - 0.189
-     - 0.058
-     - 1.170
+     - 0.208
+     - 0.406
+     - 0.282
+     - 0.072
+     - 1.132
      - at most 0.5, nominal
    * - THD (dBc)
      - 16
@@ -604,9 +944,19 @@ two figures).
      - 4.270
      - 
 
-At 95% confidence the true sigma is at most 1.21 times a 48-sample
-estimate: 2.29% for the corner and 3.43 mV for the offset, both within
-their rows. The first 16 of these samples alone give 1.62% and 2.91 mV.
+The corner's sigma rose from 1.89% (the earlier design, 48 samples) to
+2.43%, and the offset's from 2.84 to 3.00 mV. Every device added moves the
+draws, so part of the change is the draws' own; the devices added since are
+the master's class AB stage and wide switches, its balance capacitors and
+the ota_gate drivers. At 95% confidence the true sigma is at most 1.21
+times a 48-sample estimate, 2.94% for the corner, beyond its row, and
+3.63 mV for the offset. The first 16 samples, the draws that CI takes, give
+2.02% and 2.58 mV. One sample of 48 (-5.46%) misses the +/-5% row at tt
+itself, and 15 deviate from the Bessel shape by more than 0.5 dB. The split
+of the corner's sigma into the master's and the filter's shares is not
+built: the noise bench measures copies of the replica and of a slave, whose
+mismatch draws are their own, so it needs the chip's own replica current in
+the response bench (signoff/pending, mismatch).
 
 The worst tone sample (sample 6) has THD of -75.5 dBc, with H2 at
 -76.6 dBc and H3 at -82.3 dBc: mismatch brings H2 back from the nominal
@@ -614,23 +964,19 @@ run's -115 dBc, and in three samples of 16 H2 is above H3. Every sample
 meets -60 dBc and the typical goal of -70 dBc, and the output stays between
 0.801 and 0.817 Vpp.
 
-Three observations for the design:
+Two observations for the design:
 
-- The corner's 3 sigma of mismatch (5.7%) is larger than the whole spread
-  of the nominal corners and crossings. One sample in 48 reaches +4.85%
-  at tt, so a sample like it at ss_cold_fast_rc (+4.16%) would miss the
-  +/-5% row. The rows judge the corner at the nominal corners and its sigma
-  at tt, and both hold.
-- Four samples in 48 deviate from the 500 kHz Bessel by more than 0.5 dB
-  (0.50, 0.60, 0.64 and 1.17 dB); the worst is the sample whose corner is
-  -4.54%. The row bessel_typical judges the nominal run (0.216 dB).
-- The master's F ratio Fm spreads with a sigma of 0.156 (3.9%) against its
-  nominal 3.990: the F loop's amplifier offset and the replica's mismatch
-  set it. THD does not follow it: the samples with the least and the most
-  Fm give -79.4 and -81.5 dBc, and the worst THD has Fm 4.015.
+- The corner's 3 sigma of mismatch (7.3%) is larger than the whole spread
+  of the nominal corners and crossings (6.0%), so a sample near the mean at
+  ss_cold_fast_rc (+4.73%) has almost no margin on the +/-5% row. The rows
+  judge the corner at the nominal corners and its sigma at tt.
+- The master's F ratio Fm spread with a sigma of 0.156 (3.9%) against its
+  nominal 3.990 in the earlier set: the F loop's amplifier offset and the
+  replica's mismatch set it. THD does not follow it: the samples with the
+  least and the most Fm gave -79.4 and -81.5 dBc, and the worst THD had Fm
+  4.015.
 
-The first 48-sample run lost sample 40: its response waveform held a
-repeated time stamp, and the measurement's interpolation stopped on it. The
-measurement now keeps the later of two rows at the same time, and the run
-was repeated whole; 47 samples of the first run had given 1.91% and
-2.80 mV.
+The first 48-sample run of the earlier design lost sample 40: its response
+waveform held a repeated time stamp, and the measurement's interpolation
+stopped on it. The measurement now keeps the later of two rows at the same
+time, and the run was repeated whole.

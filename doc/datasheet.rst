@@ -279,108 +279,110 @@ The code switches binary units of C1 in both arrays of the master, about
      - Model, ff_hot (%)
      - Transistors, ff_hot (%)
    * - 0000
-     - -11.71
-     - -10.63
-     - -10.37
-     - -10.76
-     - -10.07
+     - -12.06
+     - -8.40
+     - -8.76
+     - -12.57
+     - -12.17
    * - 0001
-     - -10.27
+     - -10.56
      - 
      - 
      - 
      - 
    * - 0010
-     - -8.82
+     - -9.06
      - 
      - 
      - 
      - 
    * - 0011
-     - -7.36
+     - -7.56
      - 
      - 
      - 
      - 
    * - 0100
-     - -5.91
+     - -6.05
      - 
      - 
      - 
      - 
    * - 0101
-     - -4.45
+     - -4.54
      - 
      - 
      - 
      - 
    * - 0110
-     - -2.99
+     - -3.02
      - 
      - 
      - 
      - 
    * - 0111
-     - -1.52
+     - -1.50
      - 
      - 
      - 
      - 
    * - 1000
-     - -0.05
-     - +0.36
-     - +0.12
-     - +0.66
-     - +1.65
+     - +0.03
+     - +3.33
+     - +3.13
+     - -0.81
+     - -0.42
    * - 1001
-     - +1.42
+     - +1.56
      - 
      - 
      - 
      - 
    * - 1010
-     - +2.89
+     - +3.09
      - 
      - 
      - 
      - 
    * - 1011
-     - +4.37
+     - +4.63
      - 
      - 
      - 
      - 
    * - 1100
-     - +5.85
+     - +6.17
      - 
      - 
      - 
      - 
    * - 1101
-     - +7.33
+     - +7.72
      - 
      - 
      - 
      - 
    * - 1110
-     - +8.82
+     - +9.28
      - 
      - 
      - 
      - 
    * - 1111
-     - +10.31
-     - +10.21
-     - +8.83
-     - +10.80
-     - +11.81
+     - +10.84
+     - +13.90
+     - +13.89
+     - +9.72
+     - +10.08
 
 The model's corner at every code comes from ``make model-trim`` at tt and
-``make model-trim-extremes`` at ss_cold and ff_hot (M). The transistors'
-corner at 0000 and 1111 comes from the trim runs of doc/crossings.rst (X,
-``make crossings-stress``, before the control logic joined the top), and at
-1000 from the model bench's transistor runs (X). The range is -11.7 to
-+10.3% at tt, about 1.46% a step.
+``make model-trim-extremes`` at ss_cold and ff_hot (M), on the parameters
+that the model bench wrote with the master repaired. The transistors' corner
+at 0000 and 1111 comes from the trim stress runs (X, ``signoff sim
+sweeps/crossings.toml trim_0000 --corner ss_cold --samples 0``, likewise
+trim_1111 and ff_hot), and at 1000 from the model bench's transistor runs
+(X). The range is -12.1 to +10.8% at tt, about 1.53% a step, and the model
+lies within 0.5% of the transistors at every code run on both.
 
 .. image:: model_trim.png
 

@@ -275,20 +275,28 @@ extracted, unless the row names another run.
        its Req is off by +1.5, -1.4 and +2.8% at tt, ss_cold and ff_hot,
        and the capacitor factor hides it at tt.
      - major
-     - Open. The master's repair (class AB output or the charge split over
-       both phases) and the re-centred capacitor factor come next, with the
-       corner's work below.
-     - The noise bench's req_master_error_pct at the corners, crossings and
-       end codes, once repaired.
+     - ota_ctl has a class AB output, the C1 switches are W = 10 um, and
+       capacitors switched from vss and vdd return each C1's reference
+       charge. At the master's own level its Req lies within -0.56 and
+       +0.40% at the corners, crossings and end codes; at 0.28 VDD it is
+       +1.19% at ff_hot. The capacitor factor is re-centred to 0.966. The
+       0.3% aim stays open in signoff/pending (master_transfer).
+     - The noise bench's master figures at the eight corners and at codes
+       0000 and 1111 at tt, ss_cold and ff_hot, recorded in
+       doc/crossings.rst.
    * - R29
      - The corner reaches +4.2% at ss, 1.62 V, -40 C with passives low and
        +2.9% at ff, 1.62 V, 85 C with passives low, and 5.6% of spread
        between ss_cold and the first has no known cause.
      - major
-     - Open, after R28: the filter's own part of the corner is split per
-       corner and centred.
-     - Response rows at both crossings in signoff/crossings.toml, once
-       built; doc/crossings.rst keeps the budget per corner.
+     - The corner is +4.73% at ss_cold_fast_rc and +2.52% at
+       ff_hot_low_vdd, now rows. AC runs of the filter at the settled gates
+       place the spread in the op amps' lift of the corner, 4.4% at tt and
+       10.7% at ss_cold_fast_rc, whose cause is open (signoff/pending,
+       corner_centring).
+     - Row corner_crossings of signoff/crossings.toml (response at both
+       crossings); the budget per corner and the AC split in
+       doc/crossings.rst.
    * - R30
      - The clocked benches were not shown to be converged, and the
        transistor-level counter counted 130 clocks in the whole circuit.
@@ -304,19 +312,27 @@ extracted, unless the row names another run.
      - vcn settles at 1.50 V at ff, 1.62 V, 85 C, where the gate driver's
        output device has about 0.12 V left, and a lower code needs more.
      - major
-     - Open: the gate drivers' output stage, or the quads' gate drive,
-       follows with the corner's work.
-     - Trim runs at codes 0000, 1000 and 1111 at that crossing, kept as a
-       row, once built.
+     - The gate drivers are ota_gate amplifiers, whose driven pfet output
+       keeps 29 to 32 dB of loop gain 50 mV below VDD (18 to 24 dB with
+       ota_se). The quads' gate drive is still open: at code 0000 vcn
+       settles 80 mV below VDD at that crossing.
+     - Rows gate_headroom and gate_floor of signoff/crossings.toml (bench
+       gate_lines, codes 1111, 1000 and 0000 in one run); gate_headroom is
+       missed at code 0000 and stands in signoff/pending.
    * - R32
      - The model's agreement is partly made by construction: its charge
        factor comes from the master with the gates held, and several
        parameters are typed in.
      - minor
-     - Open: the charge per phi2 at three codes and the remaining
-       parameters from block runs follow with the master's repair.
-     - Row model_agreement, with the agreement at a charge factor of 1
-       printed beside it, once built.
+     - The model bench measures the charge per phi2 at codes 0000, 1000
+       and 1111 against the replica's own current, interpolates by code,
+       and takes CTL_LIMIT, CLK_TIMEOUT_NS, BIAS_DELAY_NS, IREF_MIN and
+       F_RATE from block runs. The model lies within 0.4% of the
+       transistors, and within 0.8% at a charge factor of 1. The factors
+       reach 1.014 at ss_cold, so the aim of 1 +/- 0.003 stays open in
+       signoff/pending (model_charge_factor).
+     - Rows model_agreement and model_agreement_typical, with the agreement
+       at a charge factor of 1 and the three factors printed beside them.
    * - R33
      - CI took 70 minutes on 8 cores and about 500 CPU-minutes, and could
        not finish on 2 cores.
@@ -388,6 +404,8 @@ extracted, unless the row names another run.
      - At 10 MHz the phases fall below 50 ns, and the op amps' lag moves the
        corner by about 1% per 1.6 MHz of clock.
      - minor
-     - Open: response runs at 6.4 and 9.6 MHz at tt and ss_cold follow with
-       the corner's work.
-     - Recorded in doc/crossings.rst, once run.
+     - Run at 6.4 and 9.6 MHz at tt and ss_cold: within 2% of fclk/16 at
+       tt, +5.09 and +2.72% at ss_cold, and clkgen's phases 49.85 and 48.82
+       ns at 9.6 MHz. Open in signoff/pending (clock_set_corner).
+     - Response, noise and clkgen runs with tclk set, recorded in
+       doc/crossings.rst.

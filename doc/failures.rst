@@ -428,3 +428,95 @@ until xtrtol was set; xtrtol=7, which halved the whole-circuit runs; and
 the shortened benches, the model fault at tt, logic_gates without
 clkgen and KLU in tone. The budget stands in signoff/pending, and doc/simulation.rst gives
 each bench's time.
+
+The master's Req off by up to 2.8%
+----------------------------------
+
+The noise bench put the master's settled Req at -1.51, +1.35 and -2.76%
+of 1/(fclk C1) at tt, ss_cold and ff_hot.
+
+Cause: four errors of the sampled charge, found one after another in
+development runs of the master alone (ota_ctl, the C1 arrays, clkgen, the
+reference ladder and buffers, the replica quad with Rm and the gate
+drivers, closed for 12 us, then the replica's Req at the settled gates as
+the noise bench takes it). ota_ctl's only pull-up was a 40 uA current
+source, so each output slewed for about 18 ns of phi2 and the summing
+nodes were still 9.4 mV apart as phi2 ended. The C1 switches of W = 2 um
+left C1 0.7% short of its charge at ss_cold, where the vrefp switch has
+about 0.3 V of overdrive. Each C1 kicked its reference by about 25 mV as
+phi2 began, and the slow reference buffers were still ringing when phi2
+ended, which added 0.8 to 2.7% to the charge. The op amp's tracking error
+on the replica's continuous ramp leaves the summing nodes 2 to 3 mV apart
+at the end of every phase.
+
+Fix, in three recorded attempts (figures from the development runs):
+a class AB output in ota_ctl, whose pull-ups x1 and x2 also drive through
+1.8 pF, took tt from -1.71 to -0.95%. Its currents were then rebalanced
+(60 uA in the tail, 20 uA in each output) and the C1 switches widened to
+W = 10 um: tt -0.58, ss_cold -1.79, ff_hot -0.68%. Capacitors switched in
+the same phase from vss to vrefn and from vdd to vrefp return each C1's
+reference charge, with the ladder's ratios: tt +0.16, ss_cold -0.37,
+ff_hot +0.41%. Doubling Cint to 30 pF halved the ramp but changed the
+error by less than 0.1% and slowed the Req loop by two, so the response's
+two half windows differed by 2.7% at tt; Cint stayed at 15 pF. The whole
+circuit now gives +0.34, -0.21 and +1.19% at tt, ss_cold and ff_hot
+(noise bench). Measured with the replica at the level where the master
+holds its summing nodes (3.9, 2.4 and 5.5 mV below 0.28 VDD), which the
+noise bench now also prints, the error is -0.14, -0.35 and +0.12%; the
+rest is the replica's sensitivity to that level, about 0.1 to 0.2% a mV.
+The +/-0.3% goal is missed at ff_hot and stands in signoff/pending.
+
+The class AB master op amp left the Req loop 32 degrees
+--------------------------------------------------------
+
+With the class AB output and the rebalanced currents, tuner_loops gave the
+master op amp's differential loop 32.4 degrees at tt (27.5 at ss_cold,
+20.5 at ff_hot) and its common-mode loop 38 degrees.
+
+Cause: the pfet pull-ups add their gm to the second stage, which moved
+the differential crossover from 25 to 40 MHz, and the common-mode loop,
+which steers the first-stage loads, gained as much.
+
+Fix: the nulling resistors fell from about 10 to 6 kohm, and the fast
+part of the first-stage loads, which the common-mode amplifier drives
+directly, fell to a quarter, with the slow part grown to keep the DC
+point. tuner_loops gives 52.3, 49.2 and 49.7 degrees at tt, ss_cold and
+ff_hot, and at least 47.9 degrees at the crossings (development runs of
+the same bench).
+
+The model's charge factor read 3% of settling
+---------------------------------------------
+
+With the charge per phi2 taken at codes 0000, 1000 and 1111, the model
+bench gave charge factors of 1.023, 1.032 and 1.039 at tt and put the
+model's corner 2.56% above the transistors', beyond the +/-2% of
+model_agreement.
+
+Cause: the bench held the master's gates and read the integrator's drift
+from 1.5 us, 1 us after the reset, while the integrator's output was still
+settling by about 40 mV. The drift read as 0.019 pC a cycle, 2.7% of C1 dV/2.
+The bench also took the replica's current from the model's own curves, so
+an error of the model's replica went into the factor instead of the
+agreement.
+
+Fix: the window starts at 7.5 us, and the replica's current is measured on
+its own summing-node side in the same run. The factors are 1.001, 1.006 and
+1.010 at tt, and the model lies within 0.4% of the transistors at the three
+corners (model bench at tt, ss_cold and ff_hot).
+
+The corner at ss_cold rose to +3.1% with the master repaired
+------------------------------------------------------------
+
+The response bench gave the corner at +0.13, +0.16 and +1.72% at tt,
+ss_cold and ff_hot before the master's repair, and +0.01, +3.13 and -0.42%
+after it, with the capacitor factor re-centred at tt.
+
+Cause: the master's old errors (-1.5, +1.4 and -2.8% of Req at tt, ss_cold
+and ff_hot, noise bench) cancelled part of the filter's own spread. With
+them gone the filter's own part shows, and AC runs of the filter at the
+settled gates put it in the op amps' lift of the corner, which is 1.2% larger
+at ss_cold than at tt and 6.3% larger at ss_cold_fast_rc.
+
+Fix: none yet. The corner meets its +/-5% rows at every corner and crossing
+and misses the +/-2% aim at four of them (doc/crossings.rst, the corner's
+budget; signoff/pending, corner_centring).

@@ -32,6 +32,8 @@ GATE_STEP = 0.01
 GATE_LOW = 0.8
 LARGE_VDS = 0.04
 CORNER_TEST_HZ = 500e3
+F_LOOP_TEST_HZ = 200e3
+CHARGE_CODES = (0, 8, 15)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset xtrtol=7\n"
 MODEL_SOURCES = ["model/blatune.sv", "model/filter.sv", "model/tuner.sv", "rtl/tune_ctrl.sv"]
@@ -295,78 +297,203 @@ def opamp_run(folder, vdd, alpha):
     return found, printed(output, "limit"), (printed(output, "gate_p"), printed(output, "gate_n")), levels
 
 
-def follower_run(folder, vdd):
-    """ota_se as the F loop's amplifier, in a follower, for its first stage's gm / Cc."""
-    _, sizes, _ = netlist_values("spice/tuner.spice", ["xfl"])["xfl"]
+def fixture(vdd):
+    """The bias cell from the bench's reference current, enabled."""
+    return [
+        "xb iref vdd nb1 nb2 pb1 pb2 zb bias_ok vdd 0 bias",
+        "vdd vdd 0 {vdd}",
+        "vaux aux 0 {vdd}",
+        "iiref aux iref dc 10u",
+        "riref aux iref 10meg",
+    ]
+
+
+def control_limit_run(folder, vdd, nodes):
+    """ota_ctl open loop, driven hard each way: the lesser of the two
+    swings of ctlp - ctln."""
+    lines = fixture(vdd) + [
+        f"vcm cm 0 {nodes['vcm']:.6f}",
+        f"vocm ocm 0 {nodes['vocm']:.6f}",
+        "xc ip in op on ocm nb1 pb1 vdd 0 ota_ctl",
+        "vip ip cm 0.1",
+        "vin cm in 0.1",
+        ".control",
+        "op",
+        "let rise = v(op) - v(on)",
+        "print rise",
+        "alter vip dc = -0.1",
+        "alter vin dc = -0.1",
+        "op",
+        "let fall = v(on) - v(op)",
+        "print fall",
+        ".endc",
+    ]
+    output = ngspice(folder, "control_limit", deck("model: ota_ctl driven open loop", lines))
+    return min(printed(output, "rise"), printed(output, "fall"))
+
+
+def start_run(folder, vdd):
+    """The bias from en rising to bias_ok, and clkdet from the last rising
+    clock edge, clock stopped high, until clk_ok falls."""
+    enable = 0.2e-6
+    stop = 2.03e-6
+    lines = [
+        "xb iref en nb1 nb2 pb1 pb2 zb bias_ok vdd 0 bias",
+        "xdet clk en pb1 clk_ok vdd 0 clkdet",
+        "vdd vdd 0 {vdd}",
+        "vaux aux 0 {vdd}",
+        "iiref aux iref dc 10u",
+        "riref aux iref 10meg",
+        f"ven ens 0 pwl(0 0 {enable:.4e} 0 {enable + 1e-9:.4e} {{vdd}})",
+        "ren ens en 50",
+        "vclkraw clkraw 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)",
+        f"vstop stop 0 pwl(0 0 {stop:.4e} 0 {stop + 1e-12:.4e} 1)",
+        "bclk clks 0 v = v(clkraw) * (1 - v(stop)) + {vdd} * v(stop)",
+        "rclk clks clkpin 50",
+        "xgate clkpin en 0 0 vdd vdd clk sky130_fd_sc_hd__and2_4",
+        "cwclk clk 0 100f",
+        ".control",
+        "let half = @vdd[dc] / 2",
+        'set half = "$&half"',
+        "save v(en) v(bias_ok) v(clk) v(clk_ok)",
+        f"tran 1n {stop + 2.5e-6:.4e}",
+        "meas tran en_up when v(en)=$half rise=1",
+        "meas tran ok_up when v(bias_ok)=$half rise=1",
+        "meas tran clk_ok_up when v(clk_ok)=$half rise=1",
+        f"meas tran last_edge when v(clk)=$half rise=last from={stop - 0.5e-6:.4e} to={stop + 0.5e-6:.4e}",
+        f"meas tran clk_ok_down when v(clk_ok)=$half fall=1 from={stop:.4e}",
+        "let bias_delay_ns = (ok_up - en_up) * 1e9",
+        "let running_ns = (last_edge - clk_ok_up) * 1e9",
+        "let timeout_ns = (clk_ok_down - last_edge) * 1e9",
+        "print bias_delay_ns running_ns timeout_ns",
+        ".endc",
+    ]
+    output = ngspice(folder, "start", deck("model: bias and clkdet from en", lines))
+    if printed(output, "running_ns") <= 0:
+        raise BenchError("clk_ok was not up before the clock stopped")
+    return printed(output, "bias_delay_ns"), printed(output, "timeout_ns")
+
+
+def iref_run(folder, vdd):
+    """The least reference current at which bias_ok is high, from 1 pA up in
+    twenty steps a decade."""
+    currents = [1e-12 * 10 ** (step / 20) for step in range(141)]
     lines = [
         "xb iref vdd nb1 nb2 pb1 pb2 zb bias_ok vdd 0 bias",
         "vdd vdd 0 {vdd}",
-        "vaux aux 0 {vdd}",
-        "iiref aux iref dc 10u",
-        "riref aux iref 10meg",
-        f"vin in 0 dc {0.28 * vdd} ac 1",
-        f"xfl in out in out out nb1 pb1 vdd 0 ota_se ccw={sizes['ccw']} wo={sizes['wo']}",
-        "cl out 0 1p",
+        "iiref vdd iref dc 0",
         ".control",
-        "ac dec 50 1e3 1e9",
-        "let gain = db(v(out))",
-        "meas ac corner when gain = -3.0103 fall = 1",
+    ]
+    for step, current in enumerate(currents):
+        lines += [f"alter iiref dc = {current:.4e}", "op", f"let ok_{step} = v(bias_ok)", f"print ok_{step}"]
+    lines += [".endc"]
+    output = ngspice(folder, "iref", deck("model: bias_ok against iref", lines))
+    high = np.array([printed(output, f"ok_{step}") for step in range(len(currents))]) > vdd / 2
+    if not high[-1] or high[0]:
+        raise BenchError("bias_ok does not rise within the iref sweep")
+    first = len(high) - int(np.argmin(high[::-1]))
+    return currents[first]
+
+
+def f_amplifier_run(folder, vdd, nodes, vgcm, frequency):
+    """ota_se as the F loop's amplifier (xfl) at its operating point: replica
+    nodes on their taps and vgcm at its tuned level, loaded by the gate
+    drivers' input resistors; vgcm against xmp - xmn at the frequency."""
+    amplifier = netlist_values("spice/tuner.spice", ["xfl", "xrpa", "xrna"])
+    _, sizes, _ = amplifier["xfl"]
+    # a servo far below 1 Hz moves the ftp tap by the amplifier's offset, so
+    # that vgcm sits at its level open loop
+    lines = fixture(vdd) + [
+        f"vxp xp 0 dc {nodes['ftp']:.6f} ac 0.5",
+        f"vxn xn 0 dc {nodes['ftn']:.6f} ac 0.5 180",
+        f"vftn ftn 0 {nodes['ftn']:.6f}",
+        f"bftp ftp 0 v = {nodes['ftp']:.6f} + v(held) - {vgcm:.6f}",
+        "rheld vgcm held 1g",
+        "cheld held 0 1",
+        f"xfl xp ftp ftn xn vgcm nb1 pb1 vdd 0 ota_se ccw={sizes['ccw']} wo={sizes['wo']}",
+        f"vsum sum 0 {vgcm:.6f}",
+    ]
+    for name in ("xrpa", "xrna"):
+        model, sizes, _ = amplifier[name]
+        lines += [f"{name} sum vgcm 0 {model} l={sizes['l']}"]
+    lines += [
+        ".control",
+        "op",
+        "let level = v(vgcm)",
+        "print level",
+        f"ac lin 1 {frequency} {frequency}",
+        "let gain = v(vgcm) / (v(xp) - v(xn))",
+        "let gain_re = real(gain)",
+        "let gain_im = imag(gain)",
+        "print gain_re gain_im",
         ".endc",
     ]
-    output = ngspice(folder, "follower", deck("model: the F loop's amplifier", lines))
-    return printed(output, "corner")
+    output = ngspice(folder, "f_amplifier", deck("model: the F loop's amplifier", lines))
+    if abs(printed(output, "level") - vgcm) > 0.01:
+        raise BenchError("the F amplifier's servo missed vgcm")
+    return complex(printed(output, "gain_re"), printed(output, "gain_im"))
 
 
-def master_run(folder, vdd, gate_p, gate_n):
-    """The master as drawn, clocked, with its gate lines held: how fast the
-    master integrator's output drifts, from which the charge that each phi2
-    really removes follows. Its op amp's settling after each kick and the
-    summing nodes' common mode are in that charge, and in no block run above."""
+def master_run(folder, vdd, gates):
+    """The master as drawn, clocked, with its gate lines held near balance at
+    each trim code: the replica's own current and how fast the master
+    integrator's output drifts, from which the charge that each phi2 really
+    removes follows. Its op amp's settling after each kick and the summing
+    nodes' common mode are in that charge, and in no block run above."""
     cycle = 1 / FCLK
-    first = 1.5e-6 + 0.48 * cycle
+    # the integrator's output still settles by about 40 mV in the first
+    # 3 us after the reset, which would read as 3% more charge
+    first = 7.5e-6 + 0.48 * cycle
     cycles = 16
-    lines = expand("spice/values.spice") + expand("spice/tuner.spice") + [
-        "xb iref vdd nb1 nb2 pb1 pb2 zb bias_ok vdd 0 bias",
-        "vdd vdd 0 {vdd}",
-        "vaux aux 0 {vdd}",
-        "iiref aux iref dc 10u",
-        "riref aux iref 10meg",
+    lines = expand("spice/values.spice") + expand("spice/tuner.spice") + fixture(vdd) + [
         "xt clk t0 t1 t2 t3 rst rstb vcm vcmr vrefp vrefn xmp xmn smp smn vcp vcn vcm vrefp vrefn ctlp ctln",
         "+ ctlp ctln flo vgcm gpo vcpd gno vcnd vocm vocm nb1 pb1 vdd 0 tuner",
         "xrmp xmp vrefp 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}",
         "xrmn xmn vrefn 0 sky130_fd_pr__res_high_po_1p41 l={rm_l}",
-        "xqm xmp xmn smp smn dm vcp vcn 0 rmos_quad",
-        f"vcp vcp 0 {gate_p:.6f}",
-        f"vcn vcn 0 {gate_n:.6f}",
-        "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 {vdd}",
+        "xqm xmp xmn qsp qsn dm vcp vcn 0 rmos_quad",
+        "vqsp qsp smp 0",
+        "vqsn qsn smn 0",
+        "vcp vcp 0 0",
+        "vcn vcn 0 0",
+        "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 0",
         "vrst rst 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)",
         "vrstb rstb 0 pwl(0 0 0.5u 0 0.501u {vdd})",
         "vclk clks 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)",
         "rclk clks clk 50",
         ".control",
-        "save v(ctlp) v(ctln) v(vrefp) v(vrefn)",
-        f"tran 1n {first + cycles * cycle + 10e-9:.4e}",
-        "let vd = v(ctlp) - v(ctln)",
-        f"meas tran vd_first find vd at={first:.6e}",
-        f"meas tran vd_last find vd at={first + cycles * cycle:.6e}",
-        "let refd = v(vrefp) - v(vrefn)",
-        f"meas tran dv avg refd from={first:.6e} to={first + cycles * cycle:.6e}",
-        f"let drift = (vd_last - vd_first) / {cycles}",
-        "print drift dv",
-        ".endc",
+        "save v(ctlp) v(ctln) v(vrefp) v(vrefn) i(vqsp) i(vqsn)",
     ]
+    for code, (gate_p, gate_n) in gates.items():
+        lines += [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        lines += [
+            f"alter vcp dc = {gate_p:.6f}",
+            f"alter vcn dc = {gate_n:.6f}",
+            f"tran 1n {first + cycles * cycle + 10e-9:.4e}",
+            "let vd = v(ctlp) - v(ctln)",
+            f"meas tran vd_first find vd at={first:.6e}",
+            f"meas tran vd_last find vd at={first + cycles * cycle:.6e}",
+            "let refd = v(vrefp) - v(vrefn)",
+            f"meas tran dv_{code} avg refd from={first:.6e} to={first + cycles * cycle:.6e}",
+            f"let drift_{code} = (vd_last - vd_first) / {cycles}",
+            "let side = (i(vqsp) - i(vqsn)) / 2",
+            f"meas tran replica_{code} avg side from={first:.6e} to={first + cycles * cycle:.6e}",
+            f"print drift_{code} dv_{code} replica_{code}",
+        ]
+    lines += [".endc"]
     output = ngspice(folder, "master", deck("model: the master with its gate lines held", lines))
-    return printed(output, "drift"), printed(output, "dv")
+    return {code: tuple(printed(output, f"{name}_{code}") for name in ("drift", "dv", "replica")) for code in gates}
 
 
-def replica_current(parameters, curves, gate_p, gate_n):
-    """One side of the replica as the model's tuner solves it."""
-    vxm = parameters["DV"] / 2 / parameters["FM"]
-    for _ in range(4):
-        gp = np.interp(gate_p, *curves["quad_gp"]) * (1 + parameters["QUAD_K3P"] * vxm**2)
-        gn = np.interp(gate_n, *curves["quad_gn"]) * (1 + parameters["QUAD_K3N"] * vxm**2)
-        vxm = parameters["DV"] / 2 / (1 + parameters["RM"] * (gp + gn))
-    return gp * vxm
+def balanced_gates(parameters, curves, c1):
+    """Gate lines at which the model's replica balances C1 dV/2 with the F
+    loop settled: Gp = C1 fclk Fm, and (Gp + Gn) Rm = Fm - 1."""
+    def gate_for(conductance, curve):
+        volts, siemens = curve
+        return float(np.interp(conductance, np.maximum.accumulate(siemens), volts))
+
+    fm, rm = parameters["FM"], parameters["RM"]
+    gp = c1 * FCLK * fm
+    return gate_for(gp, curves["quad_gp"]), gate_for((fm - 1) / rm - gp, curves["quad_gn"])
 
 
 # parameters
@@ -411,7 +538,13 @@ def table_function(name, curve):
     return lines
 
 
-def write_parameters(parameters, curves, c1, path, origin):
+def charge_by_code(charge):
+    """The charge factor at every trim code, piecewise linear between the measured codes."""
+    codes = sorted(charge)
+    return [float(value) for value in np.interp(range(16), codes, [charge[code] for code in codes])]
+
+
+def write_parameters(parameters, curves, c1, charge, path, origin):
     lines = [f"// generated by model/bench.py ({origin}); not edited by hand", ""]
     for name, value in parameters.items():
         if isinstance(value, int):
@@ -421,38 +554,49 @@ def write_parameters(parameters, curves, c1, path, origin):
     lines += ["", "function automatic real c1_farad(input [3:0] code);", "    case (code)"]
     lines += [f"        4'd{code}: c1_farad = {value:.6e};" for code, value in enumerate(c1)]
     lines += ["    endcase", "endfunction", ""]
+    lines += ["function automatic real c1_charge_factor(input [3:0] code);", "    case (code)"]
+    lines += [f"        4'd{code}: c1_charge_factor = {value:.6f};" for code, value in enumerate(charge_by_code(charge))]
+    lines += ["    endcase", "endfunction", ""]
     for name, curve in curves.items():
         lines += table_function(name, curve)
     Path(path).write_text("\n".join(lines))
 
 
-def ladder(ohm, vdd):
-    """vcm, dV, the start value and Fm from the tuner's reference ladder."""
+def ladder_nodes(ohm, vdd):
+    """Each node of the tuner's reference ladder, by its net."""
     resistance = [ohm[f"xlad{k}"] for k in range(1, 13)]
-    total = sum(resistance)
-    below = np.cumsum(resistance) / total * vdd  # node above each unit
-    vcm = below[4]
-    dv = below[8] - below[0]
-    return {"VCM": vcm, "DV": dv, "VSTART": below[10], "FM": dv / (below[5] - below[3])}
+    above = np.cumsum(resistance) / sum(resistance) * vdd
+    names = ["vrefn", "ftn1", "ftn2", "ftn", "vcm", "ftp", "ftp1", "ftp2", "vrefp", "vocm", "vstart", "top"]
+    return dict(zip(names, above))
 
 
-def common(vdd):
-    return {"VDD": vdd, "STEP_NS": STEP_NS, "BIAS_DELAY_NS": 2000.0, "CLK_TIMEOUT_NS": 1000.0,
-            "IREF_MIN": 5e-6, "FCLK": FCLK}
+def ladder(nodes):
+    """vcm, dV, the start value and Fm from the reference ladder."""
+    dv = nodes["vrefp"] - nodes["vrefn"]
+    return {"VCM": nodes["vcm"], "DV": dv, "VSTART": nodes["vstart"], "FM": dv / (nodes["ftp"] - nodes["ftn"])}
+
+
+def common(vdd, bias_delay_ns, clk_timeout_ns, iref_min):
+    return {"VDD": vdd, "STEP_NS": STEP_NS, "BIAS_DELAY_NS": bias_delay_ns, "CLK_TIMEOUT_NS": clk_timeout_ns,
+            "IREF_MIN": iref_min, "FCLK": FCLK}
 
 
 def characterised(folder, vdd):
     values = design.design()
     ohm, farad, c1 = passives_run(folder / "passives", values, vdd)
-    references = ladder(ohm, vdd)
+    taps = ladder_nodes(ohm, vdd)
+    references = ladder(taps)
     alpha = references["FM"] * c1[8] * FCLK * ohm["rm"] / (references["FM"] - 1)
     nodes, limit, (gate_p, gate_n), levels = opamp_run(folder / "opamps", vdd, min(0.75, max(0.3, alpha)))
     levels["replica"] = references["VCM"]
     leads = {name: stage["lead"] for name, stage in values["integrators"].items()}
     measured = quad_run(folder / "quad", vdd, levels, leads)
-    follower_hz = follower_run(folder / "follower", vdd)
+    f_gain = f_amplifier_run(folder / "f_amplifier", vdd, taps, (gate_p + gate_n) / 2, F_LOOP_TEST_HZ)
+    control_limit = control_limit_run(folder / "control_limit", vdd, taps)
+    bias_delay_ns, clk_timeout_ns = start_run(folder / "start", vdd)
+    iref_min = iref_run(folder / "iref", vdd)
 
-    parameters = common(vdd)
+    parameters = common(vdd, bias_delay_ns, clk_timeout_ns, iref_min)
     parameters["IDEAL_OPAMPS"] = 0
     parameters.update(references)
     parameters.update({
@@ -460,8 +604,8 @@ def characterised(folder, vdd):
         "CINT": farad["cint"],
         "GATE_GAIN": ohm["xrpa"] / ohm["xrpb"],
         "GATE_TAU": ohm["xrpg"] * farad["gate"],
-        "F_RATE": math.pi * follower_hz,
-        "CTL_LIMIT": vdd - 1.15,
+        "F_RATE": 2 * math.pi * F_LOOP_TEST_HZ * abs(f_gain),
+        "CTL_LIMIT": control_limit,
     })
     curves = {"quad_gp": measured["replica", "p", "small"], "quad_gn": measured["replica", "n", "small"]}
     for index, (name, stage) in enumerate(values["integrators"].items(), start=1):
@@ -493,11 +637,15 @@ def characterised(folder, vdd):
         small, large = measured["replica", line, "small"][1][at], measured["replica", line, "large"][1][at]
         parameters[f"QUAD_K3{line.upper()}"] = (large / small - 1) / LARGE_VDS**2
 
-    # the charge that phi2 removes against C1 dV/2, with the model's replica
-    drift, _ = master_run(folder / "master", vdd, gate_p, gate_n)
-    removed = replica_current(parameters, curves, gate_p, gate_n) / FCLK + parameters["CINT"] * drift / 2
-    parameters["C1_CHARGE_FACTOR"] = removed / (c1[8] * parameters["DV"] / 2)
-    return parameters, curves, c1
+    # the charge that phi2 removes against C1 dV/2: what the replica brought
+    # in a cycle and what the integrator kept. The replica is the transistors'
+    # own, so an error of the model's replica stays in the agreement.
+    gates = {code: balanced_gates(parameters, curves, c1[code]) for code in CHARGE_CODES}
+    charge = {}
+    for code, (drift, dv, replica) in master_run(folder / "master", vdd, gates).items():
+        removed = replica / FCLK + parameters["CINT"] * drift / 2
+        charge[code] = removed / (c1[code] * dv / 2)
+    return parameters, curves, c1, charge
 
 
 def planning(vdd=1.8, ideal=False):
@@ -512,7 +660,7 @@ def planning(vdd=1.8, ideal=False):
                        f"{name}_lead": (gate, planned * stage["lead"])})
     rm = values["rm"]
     c1 = [values["c1"] * (1 + 0.015 * (code - 8)) for code in range(16)]
-    parameters = common(vdd)
+    parameters = common(vdd, 2000.0, 1000.0, 5e-6)
     parameters.update({"IDEAL_OPAMPS": int(ideal),
                        "VCM": 0.28 * vdd, "DV": 0.3 * vdd / 1.8, "VSTART": 0.7 * vdd, "FM": design.F_MASTER,
                        "RM": rm, "CINT": 15e-12, "GATE_GAIN": 0.5, "GATE_TAU": 100e-9,
@@ -524,8 +672,8 @@ def planning(vdd=1.8, ideal=False):
         parameters[f"{prefix}_C"] = stage["cap"]
         parameters.update({f"{prefix}_A0": 1000.0, f"{prefix}_W1": 2 * math.pi * 30e3, f"{prefix}_CS": 0.0,
                            f"{prefix}_W2": 2 * math.pi * 150e6, f"{prefix}_LIMIT": 1.2})
-    parameters.update({"QUAD_K3P": 0.0, "QUAD_K3N": 0.0, "C1_CHARGE_FACTOR": 1.0})
-    return parameters, curves, c1
+    parameters.update({"QUAD_K3P": 0.0, "QUAD_K3N": 0.0})
+    return parameters, curves, c1, dict.fromkeys(CHARGE_CODES, 1.0)
 
 
 # model and transistors
@@ -557,17 +705,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.planning:
-        parameters, curves, c1 = planning(ideal=args.ideal)
-        write_parameters(parameters, curves, c1, args.planning, "--planning" + (" --ideal" if args.ideal else ""))
+        parameters, curves, c1, charge = planning(ideal=args.ideal)
+        write_parameters(parameters, curves, c1, charge, args.planning, "--planning" + (" --ideal" if args.ideal else ""))
         return 0
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    origin = f"block runs at {os.environ.get('SIGNOFF_CORNER', 'its corner')}"
     try:
-        parameters, curves, c1 = characterised(folder, vdd)
-        write_parameters(parameters, curves, c1, folder / "model_params.svh", f"block runs at {os.environ.get('SIGNOFF_CORNER', 'its corner')}")
+        parameters, curves, c1, charge = characterised(folder, vdd)
+        write_parameters(parameters, curves, c1, charge, folder / "model_params.svh", origin)
         run_model(folder, "model/response_tb.sv")
         model_pct = corner_of(folder, "model_response.dat")
+
+        unscaled = folder / "factor1"
+        unscaled.mkdir(parents=True, exist_ok=True)
+        write_parameters(parameters, curves, c1, dict.fromkeys(charge, 1.0), unscaled / "model_params.svh",
+                         origin + ", charge factor 1")
+        run_model(unscaled, "model/response_tb.sv")
+        factor1_pct = corner_of(unscaled, "model_response.dat")
 
         transistors = folder / "transistors"
         ngspice(transistors, "response", deck("response on the transistors", expand("benches/response.sp")[1:]))
@@ -576,9 +732,21 @@ def main(argv=None):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
+    def against_transistors(pct):
+        return (1 + pct / 100) / (1 + transistor_pct / 100) * 100 - 100
+
     print(f"fc_model_pct = {model_pct:.4f}")
     print(f"fc_transistor_pct = {transistor_pct:.4f}")
-    print(f"fc_error_pct = {(1 + model_pct / 100) / (1 + transistor_pct / 100) * 100 - 100:.4f}")
+    print(f"fc_error_pct = {against_transistors(model_pct):.4f}")
+    print(f"fc_model_factor1_pct = {factor1_pct:.4f}")
+    print(f"fc_error_factor1_pct = {against_transistors(factor1_pct):.4f}")
+    for code in CHARGE_CODES:
+        print(f"charge_factor_{code:04b} = {charge[code]:.5f}")
+    print(f"ctl_limit_v = {parameters['CTL_LIMIT']:.4f}")
+    print(f"clk_timeout_ns = {parameters['CLK_TIMEOUT_NS']:.1f}")
+    print(f"bias_delay_ns = {parameters['BIAS_DELAY_NS']:.1f}")
+    print(f"iref_min_na = {parameters['IREF_MIN'] * 1e9:.4f}")
+    print(f"f_rate_per_us = {parameters['F_RATE'] * 1e-6:.4f}")
     return 0
 
 

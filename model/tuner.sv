@@ -2,7 +2,8 @@
 
 // The tuning master: the replica (Rm into a quad whose vcp devices feed the
 // master's summing nodes) charges the master integrator continuously, each
-// phi2 removes C1 dV/2 from each side, and the F loop integrates the replica's
+// phi2 removes C1 dV/2 from each side, scaled by the charge factor that the
+// master run measured at that code, and the F loop integrates the replica's
 // X difference against dV/Fm on vgcm. The gate drivers make
 // vcp, vcn = vgcm +/- k vd, each followed by its gate RC.
 module tuner (
@@ -66,5 +67,5 @@ module tuner (
 
     // phi2 begins as clk falls; clkgen holds both phases low in reset
     always @(negedge clk)
-        if (!rst) vd = clamp(vd + 2.0 * C1_CHARGE_FACTOR * c1_farad(trim) * (DV / 2) / CINT, -CTL_LIMIT, CTL_LIMIT);
+        if (!rst) vd = clamp(vd + 2.0 * c1_charge_factor(trim) * c1_farad(trim) * (DV / 2) / CINT, -CTL_LIMIT, CTL_LIMIT);
 endmodule

@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {tail, two pb1 units (20 ua)} -20 -655 0 0 0.15 0.15 {}
+T {tail, six pb1 units (60 ua) for the first stage's gm} -20 -655 0 0 0.15 0.15 {}
 T {input device, four 200/2 fingers, 1600 um2 for offset} -20 -455 0 0 0.15 0.15 {}
 T {input device, four 200/2 fingers, 1600 um2 for offset} 980 -455 0 0 0.15 0.15 {}
-T {load, two long fingers for matching} -20 -205 0 0 0.15 0.15 {}
-T {load, two long fingers for matching} 480 -205 0 0 0.15 0.15 {}
-T {fast load part, two small fingers} 980 -205 0 0 0.15 0.15 {}
-T {fast load part, two small fingers} 1480 -205 0 0 0.15 0.15 {}
-T {output device, four units, 40 ua} 2230 -205 0 0 0.15 0.15 {}
-T {output source, four pb1 units} 2230 -455 0 0 0.15 0.15 {}
-T {output device, four units, 40 ua} 3230 -205 0 0 0.15 0.15 {}
-T {output source, four pb1 units} 3230 -455 0 0 0.15 0.15 {}
+T {load, long fingers for matching, scaled with the tail} -20 -205 0 0 0.15 0.15 {}
+T {load, long fingers for matching, scaled with the tail} 480 -205 0 0 0.15 0.15 {}
+T {fast load part, small, so that the class ab output leaves the common-mode loop its margin} 980 -205 0 0 0.15 0.15 {}
+T {fast load part, small, so that the class ab output leaves the common-mode loop its margin} 1480 -205 0 0 0.15 0.15 {}
+T {output device, 20 ua at rest} 2230 -205 0 0 0.15 0.15 {}
+T {output pull-up, 20 ua at rest, driven through cb} 2230 -455 0 0 0.15 0.15 {}
+T {output device, 20 ua at rest} 3230 -205 0 0 0.15 0.15 {}
+T {output pull-up, 20 ua at rest, driven through cb} 3230 -455 0 0 0.15 0.15 {}
 T {cmfb tail, nb1 unit} -20 295 0 0 0.15 0.15 {}
 T {cmfb pair, lvt for tail headroom} 230 295 0 0 0.15 0.15 {}
 T {cmfb pair, lvt for tail headroom} 480 295 0 0 0.15 0.15 {}
@@ -29,8 +29,8 @@ T {sense, about 190 k} 1980 295 0 0 0.15 0.15 {}
 T {sense, about 190 k} 2230 295 0 0 0.15 0.15 {}
 T {sense bypass} 2480 295 0 0 0.15 0.15 {}
 T {sense bypass} 2730 295 0 0 0.15 0.15 {}
-T {nulling resistor, about 10 k} 3230 295 0 0 0.15 0.15 {}
-T {nulling resistor, about 10 k} 3480 295 0 0 0.15 0.15 {}
+T {nulling resistor, about 6 k, for the class ab output's gm} 3230 295 0 0 0.15 0.15 {}
+T {nulling resistor, about 6 k, for the class ab output's gm} 3480 295 0 0 0.15 0.15 {}
 T {miller cap, about 1.8 pf} 3730 295 0 0 0.15 0.15 {}
 T {miller cap, about 1.8 pf} 3980 295 0 0 0.15 0.15 {}
 T {cross cap z2 to outp, about 0.8 pf: against c3 in the
@@ -48,7 +48,7 @@ C {devices/iopin.sym} -400 40 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 70 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=M1
 L=1
-W=20
+W=60
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 980 -500 0 0 {name=l27 lab=inn}
 C {devices/lab_pin.sym} 1020 -500 0 0 {name=l28 lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M11
 L=10
-W=10
+W=41.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} -20 -250 0 0 {name=l43 lab=vbl}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=M13
 L=10
-W=10
+W=41.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 480 -250 0 0 {name=l51 lab=vbl}
 C {devices/lab_pin.sym} 520 -250 0 0 {name=l52 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=M15
 L=6
-W=3
+W=2.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 980 -250 0 0 {name=l59 lab=cmfb}
 C {devices/lab_pin.sym} 1020 -250 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=M17
 L=6
-W=3
+W=2.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1480 -250 0 0 {name=l67 lab=cmfb}
 C {devices/lab_pin.sym} 1520 -250 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 -250 0 0 {name=M19
 L=0.5
-W=20
+W=10
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 2230 -250 0 0 {name=l75 lab=x1}
 C {devices/lab_pin.sym} 2270 -250 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2250 -500 0 0 {name=M20
 L=1
-W=40
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -206,11 +206,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2270 -530 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 2270 -470 0 0 {name=l78 lab=outp}
-C {devices/lab_pin.sym} 2230 -500 0 0 {name=l79 lab=pb1}
+C {devices/lab_pin.sym} 2230 -500 0 0 {name=l79 lab=pgp}
 C {devices/lab_pin.sym} 2270 -500 0 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3250 -250 0 0 {name=M27
 L=0.5
-W=20
+W=10
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 3230 -250 0 0 {name=l107 lab=x2}
 C {devices/lab_pin.sym} 3270 -250 0 0 {name=l108 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3250 -500 0 0 {name=M28
 L=1
-W=40
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,7 +242,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3270 -530 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 3270 -470 0 0 {name=l110 lab=outn}
-C {devices/lab_pin.sym} 3230 -500 0 0 {name=l111 lab=pb1}
+C {devices/lab_pin.sym} 3230 -500 0 0 {name=l111 lab=pgn}
 C {devices/lab_pin.sym} 3270 -500 0 0 {name=l112 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M35
 L=1
@@ -419,7 +419,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 250 0 0 {name=C2 model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 2750 220 0 0 {name=l180 lab=outn}
 C {devices/lab_pin.sym} 2750 280 0 0 {name=l181 lab=cms}
 C {sky130_fd_pr/res_high_po_1p41.sym} 3250 250 0 0 {name=R4
-L=45
+L=25
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -427,7 +427,7 @@ C {devices/lab_pin.sym} 3250 220 0 0 {name=l182 lab=x1}
 C {devices/lab_pin.sym} 3250 280 0 0 {name=l183 lab=z1}
 C {devices/lab_pin.sym} 3230 250 0 0 {name=l184 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 3500 250 0 0 {name=R5
-L=45
+L=25
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -446,3 +446,26 @@ C {devices/lab_pin.sym} 4250 280 0 0 {name=l193 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 250 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 220 0 0 {name=l194 lab=z1}
 C {devices/lab_pin.sym} 4500 280 0 0 {name=l195 lab=outn}
+T {class ab: x1 and x2 also drive the pull-ups through cb, so each phi2 charge is moved without slewing; rb holds their dc at pb1 (time constant 0.8 us)} 4730 155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4750 250 0 0 {name=RB1
+L=500
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4750 220 0 0 {name=l196 lab=pb1}
+C {devices/lab_pin.sym} 4750 280 0 0 {name=l197 lab=pgp}
+C {devices/lab_pin.sym} 4730 250 0 0 {name=l198 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5000 250 0 0 {name=RB2
+L=500
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5000 220 0 0 {name=l199 lab=pb1}
+C {devices/lab_pin.sym} 5000 280 0 0 {name=l200 lab=pgn}
+C {devices/lab_pin.sym} 4980 250 0 0 {name=l201 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5250 250 0 0 {name=CB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 5250 220 0 0 {name=l202 lab=x1}
+C {devices/lab_pin.sym} 5250 280 0 0 {name=l203 lab=pgp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 250 0 0 {name=CB2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 5500 220 0 0 {name=l204 lab=x2}
+C {devices/lab_pin.sym} 5500 280 0 0 {name=l205 lab=pgn}

@@ -20,7 +20,7 @@ localparam real CTL_LIMIT = 1.000000000e+00;
 localparam real INT1_R_VIN = 3.875648327e+03;
 localparam real INT1_R_Y1 = 3.953756842e+03;
 localparam real INT1_R_Y2 = 4.522021464e+03;
-localparam real INT1_C = 3.872842958e-12;
+localparam real INT1_C = 3.813625176e-12;
 localparam real INT1_A0 = 1.000000000e+03;
 localparam real INT1_W1 = 1.884955592e+05;
 localparam real INT1_CS = 0.000000000e+00;
@@ -28,7 +28,7 @@ localparam real INT1_W2 = 9.424777961e+08;
 localparam real INT1_LIMIT = 1.200000000e+00;
 localparam real INT2_R_Y1 = 8.299743893e+03;
 localparam real INT2_R_Y3 = 1.627155631e+04;
-localparam real INT2_C = 9.936267598e-12;
+localparam real INT2_C = 9.784336900e-12;
 localparam real INT2_A0 = 1.000000000e+03;
 localparam real INT2_W1 = 1.884955592e+05;
 localparam real INT2_CS = 0.000000000e+00;
@@ -36,7 +36,7 @@ localparam real INT2_W2 = 9.424777961e+08;
 localparam real INT2_LIMIT = 1.200000000e+00;
 localparam real INT3_R_Y2 = 8.055369888e+03;
 localparam real INT3_R_Y3 = 1.380788706e+04;
-localparam real INT3_C = 1.505227030e-11;
+localparam real INT3_C = 1.482211326e-11;
 localparam real INT3_A0 = 1.000000000e+03;
 localparam real INT3_W1 = 1.884955592e+05;
 localparam real INT3_CS = 0.000000000e+00;
@@ -44,7 +44,6 @@ localparam real INT3_W2 = 9.424777961e+08;
 localparam real INT3_LIMIT = 1.200000000e+00;
 localparam real QUAD_K3P = 0.000000000e+00;
 localparam real QUAD_K3N = 0.000000000e+00;
-localparam real C1_CHARGE_FACTOR = 1.000000000e+00;
 
 function automatic real c1_farad(input [3:0] code);
     case (code)
@@ -64,6 +63,27 @@ function automatic real c1_farad(input [3:0] code);
         4'd13: c1_farad = 5.039062e-12;
         4'd14: c1_farad = 5.109375e-12;
         4'd15: c1_farad = 5.179687e-12;
+    endcase
+endfunction
+
+function automatic real c1_charge_factor(input [3:0] code);
+    case (code)
+        4'd0: c1_charge_factor = 1.000000;
+        4'd1: c1_charge_factor = 1.000000;
+        4'd2: c1_charge_factor = 1.000000;
+        4'd3: c1_charge_factor = 1.000000;
+        4'd4: c1_charge_factor = 1.000000;
+        4'd5: c1_charge_factor = 1.000000;
+        4'd6: c1_charge_factor = 1.000000;
+        4'd7: c1_charge_factor = 1.000000;
+        4'd8: c1_charge_factor = 1.000000;
+        4'd9: c1_charge_factor = 1.000000;
+        4'd10: c1_charge_factor = 1.000000;
+        4'd11: c1_charge_factor = 1.000000;
+        4'd12: c1_charge_factor = 1.000000;
+        4'd13: c1_charge_factor = 1.000000;
+        4'd14: c1_charge_factor = 1.000000;
+        4'd15: c1_charge_factor = 1.000000;
     endcase
 endfunction
 

@@ -88,7 +88,7 @@ Run the tests, which build everything (the leaves' netlists, tune_ctrl's gate ne
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf blocks: ota, ota_ctl, ota_se, bias, rmos_quad, c1_array, clkgen, clkdet; the top's symbol and its testbench |
+| xschem/ | leaf blocks: ota, ota_ctl, ota_se, ota_gate, bias, rmos_quad, c1_array, clkgen, clkdet; the top's symbol and its testbench |
 | rtl/ | tune_ctrl, the control logic |
 | synth/ | tune_ctrl's synthesis onto the kit's cells and its SPICE netlist |
 | flow/ | tune_ctrl through the stock OpenROAD flow |
