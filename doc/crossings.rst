@@ -695,11 +695,12 @@ alone and the crossover falls from 1.4 to 0.7 MHz.
 
 The gate_lines bench starts at code 1111, steps to 1000 at 13 us and to
 0000 at 20 us, and averages each code's lines over its last microsecond
-(``signoff sim signoff/crossings.toml gate_lines --corner
-ff_hot_low_vdd``, likewise ss_cold and ff_hot). The stress benches, which
-start at their code and carry the response's tones, give the same lines
-within 0.5 mV at ff_hot_low_vdd (``signoff sim sweeps/crossings.toml
-trim_0000 --corner ff_hot_low_vdd``, likewise trim_1111).
+(``signoff run signoff/crossings.toml`` in CI). The lines at ss_cold and
+ff_hot are the noise bench's settled gates at each code (``signoff sim
+signoff/blatune.toml noise --corner ss_cold --samples 0 --at trim3=0``,
+likewise the other codes and ff_hot). Before the master's repair the stress
+benches, which start at their code and carry the response's tones, gave the
+same lines as gate_lines within 0.5 mV at ff_hot_low_vdd.
 
 .. list-table::
    :header-rows: 1
@@ -709,23 +710,23 @@ trim_0000 --corner ff_hot_low_vdd``, likewise trim_1111).
      - vcn at 1111 / 1000 / 0000 (V)
      - least distance below VDD (mV)
    * - ss_cold
-     - 1.422 / 1.405 / 1.384
-     - 1.313 / 1.332 / 1.355
-     - 198
+     - 1.429 / 1.409 / 1.385
+     - 1.308 / 1.331 / 1.356
+     - 191
    * - ff_hot
-     - 1.515 / 1.487 / 1.454
-     - 1.594 / 1.625 / 1.660
-     - 320
+     - 1.507 / 1.478 / 1.445
+     - 1.606 / 1.637 / 1.673
+     - 307
    * - ff_hot_low_vdd
-     - 1.391 / 1.365 / 1.334
-     - 1.478 / 1.506 / 1.540
-     - 80
+     - 1.388 / 1.360 / 1.328
+     - 1.483 / 1.514 / 1.550
+     - 70
 
 The row gate_headroom of ``signoff/crossings.toml`` asks for 100 mV at
-ff_hot_low_vdd and is missed at code 0000, where vcn settles at 1.540 V.
+ff_hot_low_vdd and is missed at code 0000, where vcn settles at 1.550 V.
 The drivers reach that level with about 40 dB of loop gain, but the level
 is what the quads need: a unit device there needs 4.7 mV more gate for
-each 1% more conductance, so 100 mV with a little margin needs about 6%
+each 1% more conductance, so 100 mV with a little margin needs about 8%
 more conductance per unit at the same gate (a wider unit device or a re-centred
 alpha, through the design script, the lead devices and slice1's layout, at
 the cost of overdrive and so of linearity at every corner). The F loop also

@@ -110,69 +110,81 @@ model bench gives the model's agreement at each corner.
      - Unit
      - Mark, run
    * - corner against 500 kHz, code 1000
-     - 0.13
-     - 0.13
-     - 1.72
+     - -0.42
+     - 0.01
+     - 3.13
      - %
      - X, row corner_frequency
+   * - corner at ss_cold_fast_rc and ff_hot_low_vdd, code 1000
+     - 2.52
+     - 
+     - 4.73
+     - %
+     - X, row corner_crossings of signoff/crossings.toml
+   * - master's Req against 1/(fclk C1), at its own level, code 1000
+     - -0.35
+     - -0.14
+     - 0.12
+     - %
+     - X, noise bench
    * - corner of the model against the transistors
-     - -1.15
-     - -0.25
+     - -0.39
+     - 0.01
      - 0.20
      - %
      - M and X, row model_agreement
    * - corner sigma, 16 mismatch samples at tt
      - 
-     - 1.61
+     - 2.02
      - 
      - %
      - X, row corner_sigma
    * - output offset sigma, 16 mismatch samples at tt
      - 
-     - 2.39
+     - 2.58
      - 
      - mV
      - X, row offset_sigma
    * - passband gain at 50 kHz
-     - -0.129
+     - -0.132
      - -0.068
-     - -0.038
+     - -0.037
      - dB
      - X, row passband_gain
    * - deviation from the Bessel magnitude to 1 MHz
-     - 0.10
-     - 0.19
-     - 0.19
+     - 0.21
+     - 0.21
+     - 0.47
      - dB
      - X, response bench (row at tt)
    * - group-delay variation to 500 kHz
-     - 26.3
-     - 29.1
-     - 29.7
+     - 26.2
+     - 29.2
+     - 29.2
      - ns
      - X, response bench
    * - THD, 100 kHz, 0.8 Vpp output
-     - -98.2
-     - -83.1
-     - -77.2
+     - -98.4
+     - -82.2
+     - -76.2
      - dBc
      - X, row thd
    * - output amplitude of the 100 kHz tone
-     - 0.804
+     - 0.803
      - 0.809
-     - 0.812
+     - 0.813
      - Vpp
      - X, tone bench
    * - start-up, en to gate lines within 1%
-     - 5.56
-     - 6.28
-     - 7.08
+     - 4.71
+     - 6.01
+     - 6.26
      - us
      - X, row startup
    * - reset release after en
-     - 22
      - 24
-     - 28
+     - 26
+     - 30
      - clocks
      - X, tone bench
    * - ready after the reset release
@@ -184,39 +196,39 @@ model bench gives the model's agreement at each corner.
        logic_gates_ramp_ready (tune_ctrl's gates, also on a 10 us supply
        ramp with en high)
    * - supply power, running
-     - 3.01
-     - 3.37
+     - 2.99
+     - 3.36
      - 3.72
      - mW
      - X, tone bench (row at tt)
    * - supply current, en low
-     - 0.0022
-     - 0.0022
-     - 0.0118
+     - 0.0023
+     - 0.0023
+     - 0.0124
      - uA
      - X, powerdown bench with tune_ctrl's gates (row at tt, printed at ff_hot)
    * - output noise, 100 Hz to 100 MHz (estimate)
-     - 136.4
-     - 176.1
-     - 215.2
+     - 136.5
+     - 176.7
+     - 217.1
      - uVrms
      - X, noise bench
    * - dynamic range, 100 Hz to 100 MHz (estimate)
-     - 62.4
+     - 62.3
      - 64.1
      - 66.3
      - dB
      - X, row dynamic_range
    * - dynamic range, 100 Hz to 500 kHz (estimate)
-     - 69.8
-     - 71.3
+     - 69.7
+     - 71.2
      - 73.0
      - dB
      - X, noise bench
    * - op-amp differential phase margin, least of three
-     - 58.9
-     - 61.3
-     - 65.4
+     - 59.1
+     - 61.4
+     - 65.5
      - deg
      - X, row opamp_phase_margin
    * - op-amp common-mode phase margin, least of three
@@ -226,21 +238,21 @@ model bench gives the model's agreement at each corner.
      - deg
      - X, row cmfb_phase_margin
    * - tuning loops' least phase margin
-     - 52.2
-     - 57.5
-     - 57.5
+     - 49.2
+     - 52.3
+     - 52.3
      - deg
      - X, row tuner_phase_margin
    * - slice1 op-amp loop phase margin
-     - 64.5
-     - 64.5
-     - 66.1
+     - 64.8
+     - 64.8
+     - 66.3
      - deg
      - X, signoff/slice1.toml
    * - master's F (Fm)
-     - 3.975
-     - 3.990
-     - 3.998
+     - 4.012
+     - 4.017
+     - 4.019
      - 
      - X, tone bench
    * - clkdet time-out, clock stopped high

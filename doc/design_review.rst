@@ -315,7 +315,7 @@ extracted, unless the row names another run.
      - The gate drivers are ota_gate amplifiers, whose driven pfet output
        keeps 29 to 32 dB of loop gain 50 mV below VDD (18 to 24 dB with
        ota_se). The quads' gate drive is still open: at code 0000 vcn
-       settles 80 mV below VDD at that crossing.
+       settles 70 mV below VDD at that crossing.
      - Rows gate_headroom and gate_floor of signoff/crossings.toml (bench
        gate_lines, codes 1111, 1000 and 0000 in one run); gate_headroom is
        missed at code 0000 and stands in signoff/pending.

@@ -126,58 +126,73 @@ run). A run's CPU time equals its wall time within a few percent.
    * - response
      - whole circuit, 32 us
      - 19 (three corners, 16 mismatch samples at tt)
-     - 216
-     - 3577
+     - 282
+     - 4261
    * - noise
      - whole circuit with tune_ctrl's gates, 16 us, then .op and .noise
      - 3
-     - 440
-     - 1129
+     - 566
+     - 1643
+   * - model
+     - block runs, the master at three codes, the model, and the response
+       deck on the transistors
+     - 3, and 1 for its planted fault
+     - 318
+     - 913
    * - logic_gates
      - tune_ctrl's gates with clkdet and bias, 21.5 and 28.5 us at trtol=1
      - 3
-     - 314
-     - 902
-   * - model
-     - block runs, the model, and the response deck on the transistors
-     - 3, and 1 for its planted fault
-     - 246
-     - 664
+     - 293
+     - 775
    * - tone
      - whole circuit, 41 us, KLU
      - 3
-     - 203
-     - 583
+     - 265
+     - 769
+   * - response (signoff/crossings.toml)
+     - whole circuit, 32 us, at ss_cold_fast_rc and ff_hot_low_vdd
+     - 2
+     - 195
+     - 380
    * - reset_ramp (signoff/crossings.toml)
      - whole circuit on a supply ramp, 24 us
      - 3
-     - 104
-     - 303
+     - 129
+     - 376
+   * - gate_lines (signoff/crossings.toml)
+     - whole circuit at codes 1111, 1000 and 0000, 27 us
+     - 1
+     - 132
+     - 132
    * - tuner_loops, ota_loop
      - AC loops and common-mode steps
      - 6, and 3 for the op amp's planted fault
-     - 42
-     - 180
+     - 39
+     - 169
    * - powerdown
      - whole circuit with tune_ctrl's gates and en low, 10 us
      - 2
-     - 37
-     - 72
+     - 44
+     - 84
    * - flow, logic, clkdet, slice1_loop
      - OpenROAD, Icarus and short block runs
      - 8
      - 55
      - 117
 
-The three configurations took 131.2 CPU-minutes (125.6 for
-signoff/blatune.toml with its three planted faults in 199 s, 5.1 for
-signoff/crossings.toml and 0.5 for signoff/slice1.toml) and 22.2 minutes of
-wall time after the build. The response bench alone takes 60 of those
-minutes, because the 16 mismatch samples of the sigma rows run it whole. The
-budget of 110 CPU-minutes is missed, and stands in signoff/pending with
-what was tried: tune_ctrl in d_cosim (no gain until xtrtol was set), the
-benches at xtrtol=7 (half the time), and the shortened windows, the model
-fault at tt, the lighter logic_gates bench and KLU in tone (this table).
+The three configurations took 164.6 CPU-minutes (149.6 for
+signoff/blatune.toml with its three planted faults in 245 s, 14.5 for
+signoff/crossings.toml and 0.5 for signoff/slice1.toml) and 27.9 minutes of
+wall time after the build. The response bench alone takes 71 of those
+minutes, because the 16 mismatch samples of the sigma rows run it whole.
+Against the earlier CI run of 131.2 CPU-minutes, the repaired master's
+devices made the whole-circuit runs slower (response 11 minutes more, noise
+9, tone 3), the model bench's master runs at three codes added 4, and the
+crossings' new rows 9 (response at the two crossings and gate_lines). The budget of
+110 CPU-minutes is missed, and stands in signoff/pending with what was
+tried: tune_ctrl in d_cosim (no gain until xtrtol was set), the benches at
+xtrtol=7 (half the time), and the shortened windows, the model fault at tt,
+the lighter logic_gates bench and KLU in tone (this table).
 An earlier CI run, with tone at 38 us on the default solver, took 142.6
-CPU-minutes. On a machine of two cores the same work comes to about 70
+CPU-minutes. On a machine of two cores the same work comes to about 90
 minutes, inside CI's 120.

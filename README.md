@@ -24,39 +24,42 @@ Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacit
 
 | Row | Limit | tt | ss_cold | ff_hot | Mark | Run |
 |---|---|---|---|---|---|---|
-| THD, 100 kHz, 0.8 Vpp (dBc) | <= -60 | -83.1 | -98.2 | -77.2 | X | CI |
+| THD, 100 kHz, 0.8 Vpp (dBc) | <= -60 | -82.2 | -98.4 | -76.2 | X | CI |
 | THD under mismatch, worst of 16 samples (dBc) | <= -60 | -75.5 |  |  | X | `make mismatch-tone`, before the logic joined |
-| output amplitude of the tone (Vpp) | >= 0.8 | 0.809 | 0.812 | 0.804 | X | CI |
-| corner against 500 kHz (%) | +/-5 | +0.13 | +0.16 | +1.72 | X | CI |
-| model's corner against the transistors' (%) | +/-2 | -0.25 | +0.20 | -1.15 | M, X | CI, model bench |
-| corner sigma, 16 samples (%) | <= 2.5 | 1.61 |  |  | X | CI |
-| corner sigma, 48 samples (%) | <= 2.5 | 1.89 |  |  | X | `make mismatch-response`, before the logic joined |
-| output offset sigma, 16 samples (mV) | <= 4 | 2.39 |  |  | X | CI |
-| output offset sigma, 48 samples (mV) | <= 4 | 2.84 |  |  | X | `make mismatch-response`, before the logic joined |
+| output amplitude of the tone (Vpp) | >= 0.8 | 0.809 | 0.813 | 0.803 | X | CI |
+| corner against 500 kHz (%) | +/-5 | +0.01 | +3.13 | -0.42 | X | CI |
+| corner at ss_cold_fast_rc and ff_hot_low_vdd (%) | +/-5 | +4.73, +2.52 |  |  | X | CI, crossings |
+| master's Req against 1/(fclk C1), at its own level (%) | +/-0.3 (aim) | -0.14 | -0.35 | +0.12 | X | CI, noise |
+| model's corner against the transistors' (%) | +/-2 | +0.01 | +0.20 | -0.39 | M, X | CI, model bench |
+| corner sigma, 16 samples (%) | <= 2.5 | 2.02 |  |  | X | CI |
+| corner sigma, 48 samples (%) | <= 2.5 | 2.43 |  |  | X | `make mismatch-response` |
+| output offset sigma, 16 samples (mV) | <= 4 | 2.58 |  |  | X | CI |
+| output offset sigma, 48 samples (mV) | <= 4 | 3.00 |  |  | X | `make mismatch-response` |
 | passband gain (dB) | +/-0.5 | -0.07 | -0.04 | -0.13 | X | CI |
-| deviation from the Bessel magnitude (dB) | <= 0.5 | 0.19 | 0.10 | 0.19 | X | CI (row at tt) |
-| group-delay variation to 500 kHz (ns) |  | 29.1 | 29.7 | 26.3 | X | CI |
-| supply power (mW) | <= 7 | 3.37 | 3.01 | 3.72 | X | CI (row at tt) |
-| supply current with en low, clock running (uA) | <= 1 at tt | 0.0022 |  | 0.0118 | X | CI, powerdown (tune_ctrl's gates) |
-| start-up (us) | <= 40 | 6.28 | 7.08 | 5.56 | X | CI |
-| reset release after en (clocks) |  | 24 | 28 | 22 | X | CI, tone |
+| deviation from the Bessel magnitude (dB) | <= 0.5 | 0.21 | 0.47 | 0.34 | X | CI (row at tt) |
+| group-delay variation to 500 kHz (ns) |  | 29.2 | 26.2 | 28.8 | X | CI |
+| supply power (mW) | <= 7 | 3.36 | 2.99 | 3.72 | X | CI (row at tt) |
+| supply current with en low, clock running (uA) | <= 1 at tt | 0.0023 |  | 0.0124 | X | CI, powerdown (tune_ctrl's gates) |
+| start-up (us) | <= 40 | 6.01 | 6.26 | 4.71 | X | CI |
+| reset release after en (clocks) |  | 26 | 30 | 24 | X | CI, tone |
 | ready after the release (clocks) | 128 | 128 | 128 | 128 | X | CI, tone |
 | ready after the release, tune_ctrl's gates (clocks) | 128 | 128 | 128 | 128 | S | CI, logic_gates |
 | the same on a 10 us supply ramp with en high (clocks) | 128 | 128 | 128 | 128 | S | CI, logic_gates |
 | rst against rstb at the release, gates, supply up and on the ramp (ns) | <= 1 | 0.035, 0.051 | 0.16, 0.16 | 0.039, 0.058 | S | CI, logic_gates |
-| op-amp differential phase margin (deg) | >= 55 | 61.3 | 65.4 | 58.9 | X | CI |
+| op-amp differential phase margin (deg) | >= 55 | 61.4 | 65.5 | 59.1 | X | CI |
 | op-amp common-mode phase margin, AC (deg) | >= 50 | 71.2 | 94.4 | 70.1 | X | CI |
 | op-amp common-mode margin from a step, estimate (deg) |  | 68.7 | 67.1 | 69.6 | X | CI |
-| tuning-loop phase margin, AC (deg) | >= 45 | 57.5 | 52.2 | 57.3 | X | CI |
-| tuning-loop margin from a trim step, estimate (deg) |  | 76.3 | 73.0 | 72.4 | X | `make trim-step` |
-| dynamic range, 100 Hz to 100 MHz, estimate (dB) | >= 70 (stretch) | 64.1 | 66.3 | 62.4 | X | CI, missed |
-| dynamic range to 500 kHz, estimate (dB) |  | 71.3 | 73.0 | 69.8 | X | CI |
-| F of the master (Fm) | 4 +/-1% | 3.990 | 3.998 | 3.975 | X | CI |
+| tuning-loop phase margin, AC (deg) | >= 45 | 52.3 | 49.2 | 49.7 | X | CI |
+| tuning-loop margin from a trim step, estimate (deg) |  | 76.3 | 73.0 | 72.4 | X | `make trim-step`, before the master's repair |
+| dynamic range, 100 Hz to 100 MHz, estimate (dB) | >= 70 (stretch) | 64.1 | 66.3 | 62.3 | X | CI, missed |
+| dynamic range to 500 kHz, estimate (dB) |  | 71.2 | 73.0 | 69.7 | X | CI |
+| F of the master (Fm) | 4 +/-1% | 4.017 | 4.019 | 4.012 | X | CI, tone |
 | clkdet time-out, clock stopped high (us) | 0.5 to 2 | 1.207 | 1.118 | 1.205 | S | CI |
 | clkdet time-out, clock stopped low (us) | 0.5 to 2 | 1.145 | 1.055 | 1.143 | S | CI |
-| slice1 loop phase margin, extracted (deg) | >= 55 | 64.5 | 66.1 | 65.4 | X | CI, slice1 |
+| slice1 loop phase margin, extracted (deg) | >= 55 | 64.8 | 66.3 | 65.7 | X | CI, slice1 |
 | slice1 DRC, LVS, extraction | pass | pass |  |  | X | CI, slice1 |
-| resets held past the bias on a supply ramp (us) | >= 0 |  | 2.88 | 1.21 (1.01 at 1.62 V) | X | CI, crossings |
+| resets held past the bias on a supply ramp (us) | >= 0 |  | 2.76 | 1.27 (0.97 at 1.62 V) | X | CI, crossings |
+| gate lines below VDD at ff_hot_low_vdd, codes 0000 to 1111 (mV) | >= 100 | 70 |  |  | X | CI, crossings, missed |
 | failed checks of the logic bench | 0 | 0 |  |  | M | CI, Icarus |
 | tune_ctrl outputs unknown after reset | 0 | 0 |  |  | RTL | CI, Icarus |
 | tune_ctrl slack, slow and fast corners, routed (ns) | >= 0 | 0.69, 0.21 |  |  | flow | CI, OpenROAD |
@@ -68,7 +71,7 @@ The 16 mismatch samples differ from the earlier sets because every device added 
 
 slice1, INT1 with the master's replica quad, drawn by `layout/slice1.tcl` (204 x 154 um): the op amp on the left with its halves mirrored, the quads, lead devices and resistors in the middle, and the integrating capacitors in quarters on the right. It passes the kit's KLayout DRC and Magic's full rules and matches its schematic in netgen (`signoff run signoff/slice1.toml`).
 
-CI took 23 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 20.2 minutes of wall time and 125.6 CPU-minutes for signoff/blatune.toml (its spec rows 1010 s, the three planted faults 199 s), 1.8 and 5.1 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 131.2 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The 19 response runs take 60 of those minutes, the noise bench 19, logic_gates 15 and tone 10 (doc/simulation.rst has every bench). No run took more than 7.3 minutes among eight side by side (noise at ss_cold). All three configurations end in SIGNOFF PASS; signoff/pending lists the fifth-order version, the open findings of the design review and the CPU budget.
+CI took 29 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 24.4 minutes of wall time and 149.6 CPU-minutes for signoff/blatune.toml (its three planted faults 245 s), 3.3 and 14.5 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 164.6 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The 19 response runs take 71 of those minutes, the noise bench 27, the model bench 15, logic_gates 13 and tone 13 (doc/simulation.rst has every bench). No run took more than 9.4 minutes among eight side by side (noise). signoff/blatune.toml and signoff/slice1.toml end in SIGNOFF PASS, and signoff/crossings.toml in SIGNOFF OPEN, whose one failed row (gate_headroom) is listed in signoff/pending with the fifth-order version, the open findings of the design review and the CPU budget.
 
 ## Set-up and use
 
