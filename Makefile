@@ -85,7 +85,7 @@ CROSSINGS := ff_hot_low_vdd,ss_cold_fast_rc,ff_hot_slow_rc,tt_cold,tt_hot
 EXTREMES := ss_cold,ff_hot
 STRESS := start_high start_low supply_ramp reset_ramp clock_stop_high clock_stop_low overload enable_toggle trim_0000 trim_1111 trim_step
 
-.PHONY: crossings crossings-blocks crossings-whole crossings-stress crossings-offset mismatch-response mismatch-tone trim-step convergence
+.PHONY: crossings crossings-blocks crossings-whole crossings-stress crossings-offset mismatch-response mismatch-split mismatch-tone trim-step convergence
 crossings: crossings-blocks crossings-whole crossings-stress crossings-offset mismatch-response mismatch-tone
 
 crossings-blocks: all
@@ -123,6 +123,10 @@ convergence: all
 mismatch-response: all
 	@mkdir -p build/crossings
 	$(SWEEP) response --corner tt --samples 48 --out build/crossings/mismatch_response 2>&1 | tee build/crossings/mismatch_response.log
+
+# the corner's sigma split into the master's and the filter's shares
+mismatch-split:
+	$(PYTHON) -m measure.split build/crossings/mismatch_response/spec/response | tee build/crossings/mismatch_split.log
 
 mismatch-tone: all
 	@mkdir -p build/crossings

@@ -56,6 +56,9 @@ clock_stop_low and supply_ramp).
      - offset_gain at all eight corners, on the schematic
    * - ``make mismatch-response``
      - response at tt, 48 fixed-seed mismatch samples
+   * - ``make mismatch-split``
+     - the corner's sigma of the response set split into the master's and
+       the filter's shares
    * - ``make mismatch-tone``
      - tone at tt, 16 fixed-seed mismatch samples
    * - ``make crossings``
@@ -873,9 +876,8 @@ Mismatch
 
 From ``make mismatch-response`` and ``make mismatch-tone``: fixed-seed
 mismatch samples at tt, slice1 extracted. Sigma is the samples' standard
-deviation as signoff prints it (n - 1 in the denominator). The response set
-was run again with the master repaired; the tone set and Fm are from the
-earlier design, before the control logic joined the top.
+deviation as signoff prints it (n - 1 in the denominator). Both sets were
+run again with the master repaired.
 
 .. list-table::
    :header-rows: 1
@@ -922,27 +924,27 @@ earlier design, before the control logic joined the top.
      - at most 0.5, nominal
    * - THD (dBc)
      - 16
-     - -83.0
+     - -82.2
      - 
-     - 2.55
-     - -84.5
-     - -75.5
+     - 2.26
+     - -84.6
+     - -75.7
      - at most -60
    * - H2 (dBc)
      - 16
-     - -115.0
+     - -106.7
      - 
-     - 6.7
-     - -99.2
-     - -76.5
+     - 5.3
+     - -98.5
+     - -76.6
      - 
    * - Fm
      - 16
-     - 3.990
+     - 4.017
      - 
-     - 0.156
-     - 3.732
-     - 4.270
+     - 0.140
+     - 3.847
+     - 4.285
      - 
 
 The corner's sigma rose from 1.89% (the earlier design, 48 samples) to
@@ -953,17 +955,46 @@ the ota_gate drivers. At 95% confidence the true sigma is at most 1.21
 times a 48-sample estimate, 2.94% for the corner, beyond its row, and
 3.63 mV for the offset. The first 16 samples, the draws that CI takes, give
 2.02% and 2.58 mV. One sample of 48 (-5.46%) misses the +/-5% row at tt
-itself, and 15 deviate from the Bessel shape by more than 0.5 dB. The split
-of the corner's sigma into the master's and the filter's shares is not
-built: the noise bench measures copies of the replica and of a slave, whose
-mismatch draws are their own, so it needs the chip's own replica current in
-the response bench (signoff/pending, mismatch).
+itself, and 15 deviate from the Bessel shape by more than 0.5 dB.
 
-The worst tone sample (sample 6) has THD of -75.5 dBc, with H2 at
--76.6 dBc and H3 at -82.3 dBc: mismatch brings H2 back from the nominal
-run's -115 dBc, and in three samples of 16 H2 is above H3. Every sample
-meets -60 dBc and the typical goal of -70 dBc, and the output stays between
-0.801 and 0.817 Vpp.
+The master reaches the filter only through the gate lines, so ``make
+mismatch-split`` (``python3 -m measure.split`` on the run's folder) fits
+each sample's corner against its settled vcp and vcn by least squares and
+prints, per sample, the part that the gates explain (the master's share)
+and the rest (the filter's own). The noise bench can't split it, because
+its replica and slave are copies with mismatch draws of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - corner sigma (%)
+     - master's share (%)
+     - filter's share (%)
+     - fitted slopes, vcp and vcn (% a mV)
+   * - ``make mismatch-response``, 48 samples
+     - 2.43
+     - 1.43
+     - 1.96
+     - +0.333, -0.145
+   * - CI, 16 samples
+     - 2.02
+     - 1.04
+     - 1.73
+     - +0.255, -0.110
+
+AC runs of the filter copy at tt's settled gates with each line moved by
+5 mV (a development run) give +0.279 and -0.133% a mV, between the two fits.
+With those slopes the 48 samples split into 1.06% for the master and 2.01%
+for the filter. The gate lines themselves spread with a sigma of 11.2 mV
+(vcp) and 17.6 mV (vcn). The filter's share, the quads' units against the
+replica's, the resistors and Cint, is the larger, and the aims of 1% for the
+corner and 2 mV for the offset stay open (signoff/pending, mismatch).
+
+The worst tone sample (sample 10) has THD of -75.7 dBc: mismatch brings
+H2 back from the nominal run's -106.7 dBc to as high as -76.6 dBc. Every
+sample meets -60 dBc and the typical goal of -70 dBc, and the output stays
+between 0.803 and 0.816 Vpp.
 
 Two observations for the design:
 
@@ -971,11 +1002,9 @@ Two observations for the design:
   of the nominal corners and crossings (6.0%), so a sample near the mean at
   ss_cold_fast_rc (+4.73%) has almost no margin on the +/-5% row. The rows
   judge the corner at the nominal corners and its sigma at tt.
-- The master's F ratio Fm spread with a sigma of 0.156 (3.9%) against its
-  nominal 3.990 in the earlier set: the F loop's amplifier offset and the
-  replica's mismatch set it. THD does not follow it: the samples with the
-  least and the most Fm gave -79.4 and -81.5 dBc, and the worst THD had Fm
-  4.015.
+- The master's F ratio Fm spreads with a sigma of 0.140 (3.5%) against its
+  nominal 4.017: the F loop's amplifier offset and the replica's mismatch
+  set it.
 
 The first 48-sample run of the earlier design lost sample 40: its response
 waveform held a repeated time stamp, and the measurement's interpolation

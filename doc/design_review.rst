@@ -278,8 +278,9 @@ extracted, unless the row names another run.
      - ota_ctl has a class AB output, the C1 switches are W = 10 um, and
        capacitors switched from vss and vdd return each C1's reference
        charge. At the master's own level its Req lies within -0.56 and
-       +0.40% at the corners, crossings and end codes; at 0.28 VDD it is
-       +1.19% at ff_hot. The capacitor factor is re-centred to 0.966. The
+       +0.40% at the corners and crossings (code 1000) and at the end
+       codes at tt, ss_cold and ff_hot; at 0.28 VDD it is +1.19% at
+       ff_hot. The capacitor factor is re-centred to 0.966. The
        0.3% aim stays open in signoff/pending (master_transfer).
      - The noise bench's master figures at the eight corners and at codes
        0000 and 1111 at tt, ss_cold and ff_hot, recorded in

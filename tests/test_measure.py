@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import response, settle, thd
+from measure import response, settle, split, thd
 from measure import __main__ as main_module
 from measure.__main__ import main
 from measure.waveform import MeasureError, read_wrdata
@@ -309,3 +309,33 @@ def test_corner_shift_sees_a_response_still_settling(tmp_path, monkeypatch, caps
 
     assert shifts[7e-6] == pytest.approx(0, abs=0.01)
     assert abs(shifts[10e-6]) > 0.2
+
+
+def mismatch_run(folder, moves, filter_shares, slopes=(0.3, -0.15)):
+    time = np.linspace(0, 32e-6, 400)
+    for index, ((vcp, vcn), own) in enumerate(zip(moves, filter_shares)):
+        name = "tt" if index == 0 else f"tt_sample_{index}"
+        run = folder / name
+        run.mkdir(parents=True)
+        zero = np.zeros_like(time)
+        write_wrdata(run / "response.dat", time, zero, zero, zero + 1.45 + vcp * 1e-3, zero + 1.44 + vcn * 1e-3)
+        corner = slopes[0] * vcp + slopes[1] * vcn + own
+        (run / "post.log").write_text(f"fc_error_pct = {corner}\n")
+
+
+def test_mismatch_split_finds_the_gate_slopes(tmp_path, capsys):
+    generator = np.random.default_rng(3)
+    moves = [(0.0, 0.0)] + [tuple(generator.normal(0, 10, 2)) for _ in range(24)]
+    shares = [0.0] + list(generator.normal(0, 0.01, 24))
+    mismatch_run(tmp_path, moves, shares)
+    table, slopes, master, rest = split.split(tmp_path, 12e-6, 32e-6)
+    assert len(table) == 24
+    assert slopes == pytest.approx([0.3, -0.15], abs=2e-3)
+    assert np.std(rest) < 0.02
+    assert split.main([str(tmp_path)]) == 0
+    assert "master_sigma_pct" in capsys.readouterr().out
+
+
+def test_mismatch_split_needs_samples(tmp_path):
+    mismatch_run(tmp_path, [(0.0, 0.0), (1.0, 1.0)], [0.0, 0.0])
+    assert split.main([str(tmp_path)]) == 1

@@ -25,7 +25,7 @@ Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacit
 | Row | Limit | tt | ss_cold | ff_hot | Mark | Run |
 |---|---|---|---|---|---|---|
 | THD, 100 kHz, 0.8 Vpp (dBc) | <= -60 | -82.2 | -98.4 | -76.2 | X | CI |
-| THD under mismatch, worst of 16 samples (dBc) | <= -60 | -75.5 |  |  | X | `make mismatch-tone`, before the logic joined |
+| THD under mismatch, worst of 16 samples (dBc) | <= -60 | -75.7 |  |  | X | `make mismatch-tone` |
 | output amplitude of the tone (Vpp) | >= 0.8 | 0.809 | 0.813 | 0.803 | X | CI |
 | corner against 500 kHz (%) | +/-5 | +0.01 | +3.13 | -0.42 | X | CI |
 | corner at ss_cold_fast_rc and ff_hot_low_vdd (%) | +/-5 | +4.73, +2.52 |  |  | X | CI, crossings |
@@ -33,6 +33,7 @@ Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacit
 | model's corner against the transistors' (%) | +/-2 | +0.01 | +0.20 | -0.39 | M, X | CI, model bench |
 | corner sigma, 16 samples (%) | <= 2.5 | 2.02 |  |  | X | CI |
 | corner sigma, 48 samples (%) | <= 2.5 | 2.43 |  |  | X | `make mismatch-response` |
+| corner sigma split, master's and filter's shares, 48 samples (%) |  | 1.43, 1.96 |  |  | X | `make mismatch-split` |
 | output offset sigma, 16 samples (mV) | <= 4 | 2.58 |  |  | X | CI |
 | output offset sigma, 48 samples (mV) | <= 4 | 3.00 |  |  | X | `make mismatch-response` |
 | passband gain (dB) | +/-0.5 | -0.07 | -0.04 | -0.13 | X | CI |
