@@ -489,13 +489,40 @@ the op amps add 5.1% (INT2 2.2, INT3 2.0, INT1 0.9), the MIM edge -2.7% and
 the master and replica -1.6%. Swapping the op amps' own compensation and
 common-mode passives to the other corner moves the corner by 0.25%, a pF on
 a summing node moves it by 0.35% at every corner, and a one-pole op amp with
-the measured gain at 500 kHz accounts for 1 to 2% only, so the cause of the
-larger lift with slow devices and low passives together lies in the op
-amps' higher poles as the filter loads them, and has not been found. Each op
-amp's loop gain and phase at 500 kHz in the filter at both corners is the
-next run. C1 drawn with the integrating capacitors' unit would remove the
-MIM term, which at ss_cold_fast_rc partly cancels the op amps, and would
-take that crossing to about +6.1%.
+the measured gain at 500 kHz accounts for 1 to 2% only. C1 drawn with the
+integrating capacitors' unit would remove the MIM term, which at
+ss_cold_fast_rc partly cancels the op amps, and would take that crossing to
+about +6.1%.
+
+The op amps' small-signal behaviour is not the cause. In the same AC copy
+each op amp's gain at 500 kHz is 62, 52 and 49 (INT1 to INT3) at tt and 84,
+71 and 66 at ss_cold_fast_rc, within 3 degrees of a single pole up to
+5 MHz, with 2.0 pF of input capacitance and 320 to 375 ohm of output
+resistance at both slow corners. The cause is a DC offset of the op amp's
+common-mode loop. At -40 C the pfet_01v8_lvt pair of the common-mode
+amplifier (M11 and M12, W/L 4/2) needs about 1.03 V of gate-source voltage,
+which leaves its tail (M10) 0.15 V against a saturation voltage of 0.14 V,
+so the tail carries 18.4 uA and the two sides 1.2 uA apart. Each op amp's
+output then sits 22.4 mV below vcm at ss_cold and ss_cold_fast_rc, 11.4 mV
+at tt, 15.8 mV at ff_hot and 25.3 mV at ff_hot_low_vdd, and the filter's
+quads and lead devices run from a lower source than the master's replica,
+which sits at vcmr. Ideal op amps given the same offset reproduce 2.3 of the
+4.4% of the op amps' lift at tt, 3.6 of 5.6 at ss_cold and 9.5 of 10.7 at
+ss_cold_fast_rc. The corner moves by 0.42% a mV of that offset at
+ss_cold_fast_rc, where vcp settles at 1.364 V and the devices that steer
+into the summing node have the least overdrive, against 0.16% a mV at
+ss_cold, which is why the lift nearly doubles there.
+
+A common-mode pair of W/L 16/1 takes the offset to -2.1, -0.6, -6.3, -0.6
+and -17.5 mV at tt, ss_cold, ff_hot, ss_cold_fast_rc and ff_hot_low_vdd, and
+the AC copy's corner to -2.65, -0.57, -4.26, -5.34 and -0.73% (from -0.83,
++2.69, -1.98, +3.93 and +1.02%), with the capacitor factor still to be
+re-centred by about +2.5%. The spread falls from 5.9 to 4.8%, and the offset
+left at ff_hot_low_vdd has another cause. The ota is drawn in slice1, so the
+change goes through the layout script and its checks with the common-mode
+loop's margin, settling and noise, and it stands open (signoff/pending,
+corner_centring). These are development runs of AC copies with decks of
+their own.
 
 The master at the trim codes
 ----------------------------

@@ -293,8 +293,9 @@ extracted, unless the row names another run.
      - The corner is +4.73% at ss_cold_fast_rc and +2.52% at
        ff_hot_low_vdd, now rows. AC runs of the filter at the settled gates
        place the spread in the op amps' lift of the corner, 4.4% at tt and
-       10.7% at ss_cold_fast_rc, whose cause is open (signoff/pending,
-       corner_centring).
+       10.7% at ss_cold_fast_rc, mostly from an offset of the op amps'
+       common-mode loop. Its repair through slice1's layout is open
+       (signoff/pending, corner_centring).
      - Row corner_crossings of signoff/crossings.toml (response at both
        crossings); the budget per corner and the AC split in
        doc/crossings.rst.

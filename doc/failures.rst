@@ -517,6 +517,13 @@ them gone the filter's own part shows, and AC runs of the filter at the
 settled gates put it in the op amps' lift of the corner, which is 1.2% larger
 at ss_cold than at tt and 6.3% larger at ss_cold_fast_rc.
 
-Fix: none yet. The corner meets its +/-5% rows at every corner and crossing
-and misses the +/-2% aim at four of them (doc/crossings.rst, the corner's
-budget; signoff/pending, corner_centring).
+The lift itself comes from the op amps' common-mode loop: its lvt pair
+runs short of headroom at -40 C, and the outputs sit 11 to 25 mV below vcm,
+so the filter's quads run from a lower source than the master's replica.
+
+Fix: not yet built. A common-mode pair of W/L 16/1 removes most of the
+offset in AC runs of the filter and narrows the spread from 5.9 to 4.8%;
+it goes through slice1's layout with a re-centred capacitor factor. The
+corner meets its +/-5% rows at every corner and crossing and misses the
++/-2% aim at four of them (doc/crossings.rst, the corner's budget;
+signoff/pending, corner_centring).
