@@ -194,5 +194,7 @@ tried: tune_ctrl in d_cosim (no gain until xtrtol was set), the benches at
 xtrtol=7 (half the time), and the shortened windows, the model fault at tt,
 the lighter logic_gates bench and KLU in tone (this table).
 An earlier CI run, with tone at 38 us on the default solver, took 142.6
-CPU-minutes. On a machine of two cores the same work comes to about 90
+CPU-minutes. A second CI run of the same tree took 186.6 CPU-minutes and
+32.4 minutes of wall time, so the machine's own speed moves the figure by
+about 13%. On a machine of two cores the same work comes to 85 to 95
 minutes, inside CI's 120.

@@ -66,13 +66,13 @@ Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacit
 | tune_ctrl slack, slow and fast corners, routed (ns) | >= 0 | 0.69, 0.21 |  |  | flow | CI, OpenROAD |
 | tune_ctrl routing and antenna violations | 0 | 0 |  |  | flow | CI, OpenROAD |
 
-The 16 mismatch samples differ from the earlier sets because every device added or removed moves the draws, so the sigma figures of CI and of the 48-sample runs are separate estimates. The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. doc/datasheet.rst is the reference manual, with the pins, the electrical table over the corners, the trim codes, the model's THD against frequency and its long spectrum.
+The 16 mismatch samples of CI are the first 16 of the 48-sample set, with the same draws. The rows of the crossings (ss_cold_fast_rc, ff_hot_low_vdd) give their figures in the tt column. The dynamic range is an estimate: ngspice has no periodic noise analysis, so the output noise of a copy of the filter held at the settled gate voltages is integrated from 100 Hz to 100 MHz. It misses the stretch goal. doc/datasheet.rst is the reference manual, with the pins, the electrical table over the corners, the trim codes, the model's THD against frequency and its long spectrum.
 
 ![slice1 as drawn](doc/slice1_layout.png)
 
 slice1, INT1 with the master's replica quad, drawn by `layout/slice1.tcl` (204 x 154 um): the op amp on the left with its halves mirrored, the quads, lead devices and resistors in the middle, and the integrating capacitors in quarters on the right. It passes the kit's KLayout DRC and Magic's full rules and matches its schematic in netgen (`signoff run signoff/slice1.toml`).
 
-CI took 29 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 24.4 minutes of wall time and 149.6 CPU-minutes for signoff/blatune.toml (its three planted faults 245 s), 3.3 and 14.5 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 164.6 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The 19 response runs take 71 of those minutes, the noise bench 27, the model bench 15, logic_gates 13 and tone 13 (doc/simulation.rst has every bench). No run took more than 9.4 minutes among eight side by side (noise). signoff/blatune.toml and signoff/slice1.toml end in SIGNOFF PASS, and signoff/crossings.toml in SIGNOFF OPEN, whose one failed row (gate_headroom) is listed in signoff/pending with the fifth-order version, the open findings of the design review and the CPU budget.
+CI took 29 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 24.4 minutes of wall time and 149.6 CPU-minutes for signoff/blatune.toml (its three planted faults 245 s), 3.3 and 14.5 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 164.6 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The 19 response runs take 71 of those minutes, the noise bench 27, the model bench 15, logic_gates 13 and tone 13 (doc/simulation.rst has every bench). A second clean-clone run of the same tree took 186.6 CPU-minutes and 32 minutes, because the machine's speed varies. No run took more than 9.4 minutes among eight side by side (noise). signoff/blatune.toml and signoff/slice1.toml end in SIGNOFF PASS, and signoff/crossings.toml in SIGNOFF OPEN, whose one failed row (gate_headroom) is listed in signoff/pending with the fifth-order version, the open findings of the design review and the CPU budget.
 
 ## Set-up and use
 
