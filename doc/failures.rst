@@ -527,3 +527,49 @@ it goes through slice1's layout with a re-centred capacitor factor. The
 corner meets its +/-5% rows at every corner and crossing and misses the
 +/-2% aim at four of them (doc/crossings.rst, the corner's budget;
 signoff/pending, corner_centring).
+
+The gate lines ran short of headroom at ff_hot_low_vdd
+------------------------------------------------------
+
+At ff, 1.62 V, 85 C vcn settled at 1.50 V at code 1000, where the ota_se
+gate driver's output had about 0.12 V left and its loop gain fell to 19 to
+24 dB 50 mV below VDD.
+
+Cause: ota_se's output is a current source against a driven nfet, so near
+VDD its gain comes from a pull-up that is itself in triode, and the quads
+need more gate drive at the fast, hot, low-supply crossing.
+
+Fix, in part: the gate drivers are ota_gate amplifiers, whose driven pfet
+output keeps 29 to 32 dB 50 mV below VDD (gate_driver bench). The quads
+still need vcn at 1.550 V at code 0000 there, 70 mV below VDD against the
+row's 100 mV (row gate_headroom in CI), which needs about 8% more
+conductance per unit device and stands in signoff/pending.
+
+clkgen's phases fall below 50 ns at 9.6 MHz
+-------------------------------------------
+
+At 9.6 MHz the clkgen bench gives phases of 49.85 ns at tt and 48.82 ns at
+ss_cold (``--at tclk=104.1667n``).
+
+Cause: the gaps come from the NOR gates, buffers and two dlygate4sd3 cells,
+2.79 ns at ss_cold against 1.49 ns at ff_hot, and half a clock is 52.08 ns.
+
+Fix: none yet. Shorter delay cells gain about 0.2 ns at tt, and a 1.9 to 1
+spread of cell delay leaves 1.1 ns at ff_hot for 50 ns phases at ss_cold,
+so the gaps need a delay that depends less on the process (signoff/pending,
+clock_set_corner).
+
+The corner's mismatch sigma rose to 2.43%
+-----------------------------------------
+
+``make mismatch-response`` gave a corner sigma of 2.43% and an offset sigma
+of 3.00 mV from 48 samples at tt, against 1.89% and 2.84 mV before the
+master's repair, and one sample at -5.46%.
+
+Cause: part of it is new draws, because every added device moves them. The
+split per sample (``make mismatch-split``) gives the master 1.43% and the
+filter 1.96%, so the filter's own quads, resistors and capacitors carry the
+larger share.
+
+Fix: none yet. The 16 samples of CI give 2.02%, inside the 2.5% row, and
+the aims of 1% and 2 mV stand in signoff/pending (mismatch).
