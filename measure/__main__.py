@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import response, settle, thd
+from measure import response, settle, stress, thd
 from measure.waveform import MeasureError, read_wrdata
 
 
@@ -91,6 +91,15 @@ def ramp(args, folder):
     }
 
 
+def terminals(args, folder):
+    data = read_wrdata(folder / args.file, args.nets)
+    nets = {name: data[name] for name in args.nets}
+    nets[args.ground] = np.zeros_like(data["time"])
+    devices = [stress.parse_device(text, nets) for text in args.device]
+    held, peak = stress.device_stress(data["time"], nets, devices, args.start, args.hold)
+    return {"stress_v": held, "stress_peak_v": peak}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure", description=__doc__.split("\n")[0])
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -127,6 +136,15 @@ def main(argv=None):
     spectrum = benches.add_parser("noise", help="dynamic range from an output noise spectrum")
     spectrum.add_argument("--file", default="noise_spectrum.dat")
     spectrum.set_defaults(work=noise)
+
+    devices = benches.add_parser("stress", help="largest voltage held across the terminals of any listed device")
+    devices.add_argument("--file", default="stress.dat")
+    devices.add_argument("--nets", type=lambda text: text.split(","), required=True, help="nets in the order of the wrdata command")
+    devices.add_argument("--ground", default="vss", help="the net at 0 V, which wrdata does not write")
+    devices.add_argument("--device", action="append", default=[], help="NAME:NET,NET,... (repeat for each device)")
+    devices.add_argument("--start", type=float, default=0.0, help="beginning of the judged part of the run")
+    devices.add_argument("--hold", type=float, default=0.5e-9, help="shortest time a voltage must last to count")
+    devices.set_defaults(work=terminals)
 
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import response, settle, split, thd
+from measure import response, settle, split, stress, thd
 from measure import __main__ as main_module
 from measure.__main__ import main
 from measure.waveform import MeasureError, read_wrdata
@@ -339,3 +339,104 @@ def test_mismatch_split_finds_the_gate_slopes(tmp_path, capsys):
 def test_mismatch_split_needs_samples(tmp_path):
     mismatch_run(tmp_path, [(0.0, 0.0), (1.0, 1.0)], [0.0, 0.0])
     assert split.main([str(tmp_path)]) == 1
+
+
+# voltage across devices
+
+def trapezoid(time, level, start, width, edge=0.05e-9):
+    """level for width seconds from start, with linear edges, and 0 elsewhere."""
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((start + width - time) / edge, 0, 1)
+    return level * np.minimum(rise, fall)
+
+
+def stress_nets(time, **waves):
+    nets = dict(waves)
+    nets["vss"] = np.zeros_like(time)
+    return nets
+
+
+def test_stress_of_a_held_pulse():
+    time = uneven_time(40e-9, step=0.02e-9)
+    nets = stress_nets(time, drain=1.5 + trapezoid(time, 1.2, 10e-9, 3e-9), gate=np.full_like(time, 0.3))
+    devices = [stress.parse_device("M1:drain,gate,vss", nets)]
+    held, peak = stress.device_stress(time, nets, devices, 0.0, 0.5e-9)
+    assert held == pytest.approx(2.7, abs=2e-4)
+    assert peak == pytest.approx(2.7, abs=2e-4)
+
+
+def test_stress_of_a_net_below_ground():
+    time = uneven_time(40e-9, step=0.02e-9)
+    nets = stress_nets(time, drain=np.full_like(time, 1.5), gate=-trapezoid(time, 1.2, 10e-9, 3e-9))
+    devices = [stress.parse_device("M1:drain,gate,vss", nets)]
+    assert stress.device_stress(time, nets, devices, 0.0, 0.5e-9)[0] == pytest.approx(2.7, abs=2e-4)
+
+
+@pytest.mark.parametrize("width, counted", [(0.2e-9, False), (0.8e-9, False), (1.3e-9, True)])
+def test_only_voltages_that_last_the_hold_count(width, counted):
+    time = uneven_time(40e-9, step=0.02e-9)
+    nets = stress_nets(time, node=1.8 + trapezoid(time, 0.4, 10e-9, width, edge=0.01e-9))
+    devices = [stress.parse_device("C1:node,vss", nets)]
+    held, peak = stress.device_stress(time, nets, devices, 0.0, 1e-9)
+    assert held == pytest.approx(2.2 if counted else 1.8, abs=2e-4)
+    assert peak == pytest.approx(2.2, abs=2e-4)
+
+
+@pytest.mark.parametrize("order", [("M1:a,vss", "M2:b,vss"), ("M2:b,vss", "M1:a,vss")])
+def test_stress_takes_the_worse_device_in_either_order(order):
+    time = uneven_time(40e-9, step=0.02e-9)
+    nets = stress_nets(time, a=1.0 + trapezoid(time, 1.0, 5e-9, 4e-9), b=1.0 + trapezoid(time, 1.5, 20e-9, 4e-9))
+    devices = [stress.parse_device(text, nets) for text in order]
+    assert stress.device_stress(time, nets, devices, 0.0, 0.5e-9) == (2.5, 2.5)
+
+
+def test_stress_before_the_start_is_left_out():
+    time = uneven_time(40e-9, step=0.02e-9)
+    nets = stress_nets(time, a=1.0 + trapezoid(time, 2.0, 5e-9, 4e-9))
+    devices = [stress.parse_device("R1:a,vss", nets)]
+    assert stress.device_stress(time, nets, devices, 15e-9, 0.5e-9) == (1.0, 1.0)
+
+
+def test_voltage_between_two_nets_not_on_one_device_is_left_out():
+    time = uneven_time(40e-9, step=0.02e-9)
+    nets = stress_nets(time, a=np.full_like(time, 1.8), b=np.full_like(time, -0.5), c=np.full_like(time, 0.2))
+    devices = [stress.parse_device("M1:a,c", nets), stress.parse_device("M2:b,c", nets)]
+    assert stress.device_stress(time, nets, devices, 0.0, 0.5e-9) == (1.6, 1.6)
+
+
+@pytest.mark.parametrize("text, match", [("M1:gate,bulk", "lacks: bulk"), ("M1:gate", "at least two"), (":gate,vss", "a name")])
+def test_device_with_unknown_or_too_few_nets_fails(text, match):
+    time = uneven_time(40e-9, step=0.02e-9)
+    with pytest.raises(MeasureError, match=match):
+        stress.parse_device(text, stress_nets(time, gate=time))
+
+
+def test_stress_needs_devices_and_a_hold_inside_the_run():
+    time = uneven_time(4e-9, step=0.02e-9)
+    nets = stress_nets(time, a=np.ones_like(time))
+    devices = [stress.parse_device("R1:a,vss", nets)]
+    with pytest.raises(MeasureError, match="no devices"):
+        stress.device_stress(time, nets, [], 0.0, 0.5e-9)
+    with pytest.raises(MeasureError, match="holds no"):
+        stress.device_stress(time, nets, devices, 3.8e-9, 0.5e-9)
+    with pytest.raises(MeasureError, match="positive"):
+        stress.device_stress(time, nets, devices, 0.0, 0.0)
+
+
+def test_stress_command_prints_figures(tmp_path, monkeypatch, capsys):
+    time = uneven_time(40e-9, step=0.02e-9)
+    vdd = np.full_like(time, 1.8)
+    pulse = -trapezoid(time, 1.0, 20e-9, 2e-9) + trapezoid(time, 0.3, 30e-9, 0.05e-9)
+    write_wrdata(tmp_path / "stress.dat", time, vdd, pulse)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["stress", "--nets", "vdd,pulse", "--device", "M1:vdd,pulse", "--device", "M2:pulse,vss"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["stress_v"]) == pytest.approx(2.8, abs=2e-4)
+    assert float(printed["stress_peak_v"]) == pytest.approx(2.8, abs=2e-4)
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "truncated.dat", "missing.dat"])
+def test_stress_command_fails_on_a_bad_waveform(name, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    assert main(["stress", "--file", name, "--nets", "a", "--device", "R1:a,vss"]) == 1
+    assert "error:" in capsys.readouterr().err
