@@ -22,14 +22,14 @@ cwclk clk 0 100f
 * tune_ctrl's clk_ok pin
 cok clk_ok 0 1.5f
 
-* gear, and steps of at most 0.2 ns: trapezoidal steps of 1 ns rang by a few
-* mV about the rails, which the voltage across the devices would read
+* gear, and steps of at most 0.2 ns: trapezoidal steps of 1 ns rang about
+* the rails, which the voltage across the devices would read
 .options method=gear
 
 .control
 let half = @vdd[dc] / 2
 set half = "$&half"
-save v(vdd) v(clk) v(en) v(pb1) v(clk_ok) v(xdet.pulse) v(xdet.tail) v(xdet.ramp)
+save v(vdd) v(clk) v(en) v(pb1) v(clk_ok) v(xdet.late) v(xdet.pulse) v(xdet.tail) v(xdet.ramp)
 tran 1n 12.6u 0 0.2n
 
 meas tran stop_high when v(clk)=$half rise=last from=3.5u to=6u
@@ -52,6 +52,6 @@ let restart_low_ns = (back_low - restart_low) * 1e9
 let clk_ok_off_mv = off_v * 1000
 print timeout_high_us timeout_low_us peak_margin_v restart_ns restart_low_ns clk_ok_off_mv
 
-wrdata stress.dat v(vdd) v(clk) v(en) v(pb1) v(xdet.pulse) v(xdet.tail) v(xdet.ramp)
+wrdata stress.dat v(vdd) v(clk) v(en) v(pb1) v(xdet.late) v(xdet.pulse) v(xdet.tail) v(xdet.ramp)
 .endc
 .end

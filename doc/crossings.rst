@@ -133,15 +133,19 @@ stretch goal's .noise estimate and misses 70 dB everywhere.
 Clock-activity detector
 -----------------------
 
-clkdet's bench drives the clock through the top's clock input, which was a
-clkbuf_4 when the figures below were taken and is now an and2_4 gated by en
-(the time-outs at tt moved by less than 0.1 ns), takes pb1 from the bias leaf, stops the clock high at 4 us, restarts it at 7.03 us and stops
-it low at 10.06 us. A time-out runs from the clock's last edge until clk_ok
-falls through VDD/2, and the threshold is the timing node's voltage at that
+clkdet's bench drives the clock through the top's clock input (an and2_4
+gated by en), takes pb1 from the bias leaf, stops the clock high at 4 us,
+restarts it at 7.03 us, stops it low at 10.09 us and restarts it at
+12.09 us. A time-out runs from the clock's last edge until clk_ok falls
+through VDD/2, and the threshold is the timing node's voltage at that
 moment. The peak is the timing node's highest voltage at 8 MHz, and clk_ok
-comes back that long after the first rising edge of the restarted clock. The
-CI corners come from ``signoff sim signoff/blatune.toml clkdet --corner tt``
-(likewise ss_cold and ff_hot), the crossings from ``make crossings-blocks``.
+comes back that long after the first rising edge of the restarted clock.
+The voltage across the devices is the largest that lasts 0.5 ns or more
+between any two terminals of one of clkdet's own devices (R1, C1, M1 to M4
+and C2), from the stop high to the end of the run. The CI corners come from
+``signoff sim signoff/blatune.toml clkdet --corner tt`` (likewise ss_cold
+and ff_hot), the crossings from ``make crossings-blocks``, all on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -151,65 +155,87 @@ CI corners come from ``signoff sim signoff/blatune.toml clkdet --corner tt``
      - time-out, stopped low (us)
      - peak at 8 MHz (V)
      - threshold (V)
-     - clk_ok back (ns)
+     - clk_ok back after high (ns)
+     - clk_ok back after low (ns)
+     - across its devices (V)
    * - tt
-     - 1.207
-     - 1.145
-     - 0.080
-     - 0.798
-     - 0.98
+     - 1.173
+     - 1.111
+     - 0.089
+     - 0.799
+     - 2.5
+     - 1.8
+     - 1.80
    * - ss_cold
-     - 1.117
-     - 1.055
-     - 0.074
-     - 0.685
-     - 1.7
+     - 1.094
+     - 1.032
+     - 0.077
+     - 0.686
+     - 4.2
+     - 3.4
+     - 1.62
    * - ff_hot
-     - 1.206
-     - 1.143
-     - 0.089
+     - 1.165
+     - 1.102
+     - 0.103
      - 0.892
-     - 0.6
+     - 1.7
+     - 1.3
+     - 1.98
    * - ff_hot_low_vdd
-     - 1.039
-     - 0.977
-     - 0.089
+     - 1.001
+     - 0.939
+     - 0.103
      - 0.761
-     - 0.9
+     - 2.2
+     - 2.2
+     - 1.62
    * - ss_cold_fast_rc
-     - 0.884
-     - 0.821
-     - 0.095
-     - 0.687
-     - 126
+     - 0.856
+     - 0.793
+     - 0.104
+     - 0.688
+     - 5.7
+     - 6.2
+     - 1.62
    * - ff_hot_slow_rc
-     - 1.529
-     - 1.467
-     - 0.069
+     - 1.496
+     - 1.433
+     - 0.075
      - 0.892
-     - 0.7
-   * - tt_cold
-     - 1.131
-     - 1.068
-     - 0.082
-     - 0.770
+     - 2.0
      - 0.8
+     - 1.98
+   * - tt_cold
+     - 1.103
+     - 1.040
+     - 0.088
+     - 0.770
+     - 2.3
+     - 1.8
+     - 1.80
    * - tt_hot
-     - 1.253
-     - 1.190
-     - 0.079
+     - 1.214
+     - 1.152
+     - 0.090
      - 0.822
-     - 0.7
+     - 2.5
+     - 1.8
+     - 1.80
 
 Every time-out lies within the rows of 0.5 to 2 us, and the peak stays at
-least 0.59 V below the threshold. The time-out follows the inverter's
+least 0.58 V below the threshold. The time-out follows the inverter's
 threshold and the MIM corner, so it is shortest at ss_cold_fast_rc and
-longest at ff_hot_slow_rc, while the 0.55 uA from pb1 stays within 4% at
-the CI corners.
-A clock stopped low times out 62 ns sooner, because its last discharge came
-with the rising edge half a period before it stopped. At ss_cold_fast_rc the
-first pulse after the restart leaves the timing node above the threshold, so
-clk_ok returns one period later. While en is low, clk_ok stays below 1 uV.
+longest at ff_hot_slow_rc. A clock stopped low times out 62 ns sooner,
+because its last discharge came with the rising edge half a period before it
+stopped. clk_ok returns on the first rising edge after either stop, and
+while en is low it stays below 1 uV.
+
+No device holds more than the supply. At the instant of an edge the
+and2b's output (M1's gate) passes the supply by up to 22 mV at ff_hot for
+less than 0.1 ns, which the 0.5 ns hold leaves out. The kit's inverter and
+buffer that make clk_ok are not in the figure, since no device of
+clkdet's own touches their outputs.
 
 Whole circuit at the crossings
 ------------------------------

@@ -256,17 +256,23 @@ model bench gives the model's agreement at each corner.
      - 
      - X, tone bench
    * - clkdet time-out, clock stopped high
-     - 1.118
-     - 1.207
-     - 1.207
+     - 1.094
+     - 1.173
+     - 1.173
      - us
      - S, row clkdet_timeout_high
    * - clkdet time-out, clock stopped low
-     - 1.055
-     - 1.145
-     - 1.145
+     - 1.032
+     - 1.111
+     - 1.111
      - us
      - S, row clkdet_timeout_low
+   * - clkdet, largest voltage across a device as the clock returns
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+     - S, row clkdet_stress
 
 The dynamic range is an estimate. ngspice has no periodic noise analysis,
 so the noise bench lets the whole circuit settle, stops the clock, and runs
@@ -481,7 +487,11 @@ asynchronously), releases both resets on one rising clock edge, raises ready
 128 clocks later and then stops its counter. The trim pins are loaded on the
 rising clock edge, ahead of the phi1 that sets a new unit's plates to vcm.
 clkdet drops clk_ok when the clock stops high or low, so the loops restart
-from their start values and ready counts again when it returns.
+from their start values and ready counts again when it returns. Each rising
+clock edge empties its timing capacitor through a pulse that an and2b makes
+from the clock and an RC-delayed copy of it (2.0 ns at ff_hot to 4.3 ns at
+ss_cold), so no node of the detector leaves the rails when a stopped clock
+returns, and no device holds more than the supply.
 
 .. list-table::
    :header-rows: 1
@@ -505,10 +515,13 @@ from their start values and ready counts again when it returns.
      - 0
      - row flow_violations
    * - clkdet time-out, clock stopped high
-     - 1.117 to 1.207 us
+     - 1.094 to 1.173 us
      - clkdet bench (S)
    * - clkdet time-out, clock stopped low
-     - 1.055 to 1.145 us
+     - 1.032 to 1.111 us
+     - clkdet bench (S)
+   * - clk_ok back after the first rising edge of a returning clock
+     - 1.3 to 4.2 ns
      - clkdet bench (S)
 
 tune_ctrl maps onto 32 sky130_fd_sc_hd cells with 14 flip-flops, and the

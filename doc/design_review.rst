@@ -411,3 +411,10 @@ extracted, unless the row names another run.
        ns at 9.6 MHz. Open in signoff/pending (clock_set_corner).
      - Response, noise and clkgen runs with tclk set, recorded in
        doc/crossings.rst.
+   * - R43
+     - A clock stopped high and then returned put 3.05 V across clkdet's
+       pulse device at ff_hot.
+     - minor
+     - An and2b of the clock and its RC-delayed copy makes the pulse, so
+       every node stays between the rails.
+     - Row clkdet_stress at the three corners.

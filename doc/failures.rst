@@ -573,3 +573,37 @@ larger share.
 
 Fix: none yet. The 16 samples of CI give 2.02%, inside the 2.5% row, and
 the aims of 1% and 2 mV stand in signoff/pending (mismatch).
+
+clkdet's pulse device above the supply after a stopped clock
+------------------------------------------------------------
+
+A clock stopped high for 3 us and then returned put up to 2.95 V for
+0.5 ns or more across clkdet's pulse device at ff_hot (3.05 V at its peak),
+2.60 V at tt and 2.24 V at ss_cold, against the supply's 1.98 V (row
+clkdet_stress, ``signoff sim signoff/blatune.toml clkdet --corner CORNER``,
+schematic). No earlier bench looked at the voltage across the detector's
+devices.
+
+Cause: the pulse came from a 0.1 pF differentiator on the clock, whose
+resistor and MIM plate form no junction that would stop the pulse node
+below vss, so every falling edge drove M1's gate 1.4 to 1.7 V below vss.
+While the clock runs this does no harm, but during a stop high the ramp
+charges to VDD and M1's drain follows it through the en device to about
+VDD - Vth, so the first falling edge of the returning clock lands on M1's
+gate with its drain near 1.5 V.
+
+Fix: the same resistor and capacitor now delay the clock instead (late,
+which stays between the rails), and an and2b makes the pulse from clk and
+late, 2.0 ns at ff_hot to 4.3 ns at ss_cold. Two steps on the way failed in
+development runs at ff_hot. A dlygate4sd3 in place of the RC made a pulse
+of about 0.3 ns, which with M1 and M2 at 2 um left the ramp at 0.18 V
+while the clock ran, and clk_ok had not come back 0.4 us after the clock. With M1 and M2 at 3 um the pulse emptied the ramp
+completely, and the charge that M1's gate releases as it turns off pulled
+the ramp 3.4 mV below vss for over 0.5 ns, which shows as 1.983 V across M3.
+At 1.5 um a pulse leaves the ramp 5 to 10 mV above vss at ff_hot, and the
+row holds at 1.98, 1.80 and 1.62 V at the CI corners and at every crossing.
+The time-outs moved by 3 to 4%, to 1.09 to 1.17 us.
+The bench's transient first used trapezoidal steps of up to 1 ns, which rang
+by up to 60 mV about VDD on the inverter's output and left M2's figure
+30 uV above the supply at ff_hot, so the bench now runs with gear and steps
+of at most 0.2 ns.

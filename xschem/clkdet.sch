@@ -6,14 +6,19 @@ S {}
 E {}
 T {each rising clk edge empties ramp through a short pulse; a clock stopped
 high or low lets pb1 charge it past the inverter threshold, and clk_ok falls} -300 -170 0 0 0.25 0.25 {}
-T {edge coupling, 0.1 pf: a rising clk
-lifts pulse by 1.25 to 1.7 v} 40 45 0 0 0.15 0.15 {}
-T {about 37 kohm, pulse decays in 4 ns;
-a falling clk only drives it negative} 240 45 0 0 0.15 0.15 {}
-T {discharge: two pulses at most empty the
-timing cap from vdd, one at most corners} 440 45 0 0 0.15 0.15 {}
-T {en low opens the discharge path;
-as wide as m1, so the stack stays strong} 640 45 0 0 0.15 0.15 {}
+T {delay, 0.1 pf: late follows clk
+in an rc of about 4 ns} 40 45 0 0 0.15 0.15 {}
+T {about 37 kohm; late stays between
+the rails, unlike a differentiator} 240 45 0 0 0.15 0.15 {}
+T {discharge, 1.5/0.15: a pulse leaves ramp a
+few mv above vss at ff_hot, so the turn-off
+charge of the gate never pulls it below} 440 45 0 0 0.15 0.15 {}
+T {en low opens the discharge path. tail
+follows ramp only to vdd - vth, so m1
+never holds more than the supply} 640 45 0 0 0.15 0.15 {}
+T {pulse = clk and not late: high from each
+rising clk edge until late crosses the
+threshold, 2 to 4.5 ns} 840 45 0 0 0.15 0.15 {}
 T {about 0.55 ua from pb1, corner to corner
 within 5%; long for matching and output
 resistance over the whole ramp} 40 345 0 0 0.15 0.15 {}
@@ -40,7 +45,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1
 L=0.15
-W=6
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,7 +59,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2
 L=0.15
-W=6
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,11 +101,12 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and2b_1.sym} 900 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/buf_1.sym} 300 600 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=clk}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=pulse}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=pulse}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=vss}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=late}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=late}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=clk}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
@@ -124,3 +130,6 @@ C {devices/lab_pin.sym} -40 600 0 0 {name=l24 lab=ramp}
 C {devices/lab_pin.sym} 40 600 0 0 {name=l25 lab=running}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l26 lab=running}
 C {devices/lab_pin.sym} 340 600 0 0 {name=l27 lab=clk_ok}
+C {devices/lab_pin.sym} 840 -20 0 0 {name=l28 lab=late}
+C {devices/lab_pin.sym} 840 20 0 0 {name=l29 lab=clk}
+C {devices/lab_pin.sym} 960 0 0 0 {name=l30 lab=pulse}

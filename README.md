@@ -55,8 +55,9 @@ Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacit
 | dynamic range, 100 Hz to 100 MHz, estimate (dB) | >= 70 (stretch) | 64.1 | 66.3 | 62.3 | X | CI, missed |
 | dynamic range to 500 kHz, estimate (dB) |  | 71.2 | 73.0 | 69.7 | X | CI |
 | F of the master (Fm) | 4 +/-1% | 4.017 | 4.019 | 4.012 | X | CI, tone |
-| clkdet time-out, clock stopped high (us) | 0.5 to 2 | 1.207 | 1.118 | 1.205 | S | CI |
-| clkdet time-out, clock stopped low (us) | 0.5 to 2 | 1.145 | 1.055 | 1.143 | S | CI |
+| clkdet time-out, clock stopped high (us) | 0.5 to 2 | 1.173 | 1.094 | 1.165 | S | CI |
+| clkdet time-out, clock stopped low (us) | 0.5 to 2 | 1.111 | 1.032 | 1.102 | S | CI |
+| clkdet, largest voltage held across a device as the clock returns (V) | <= 1.98 | 1.80 | 1.62 | 1.98 | S | CI |
 | slice1 loop phase margin, extracted (deg) | >= 55 | 64.8 | 66.3 | 65.7 | X | CI, slice1 |
 | slice1 DRC, LVS, extraction | pass | pass |  |  | X | CI, slice1 |
 | resets held past the bias on a supply ramp (us) | >= 0 |  | 2.76 | 1.27 (0.97 at 1.62 V) | X | CI, crossings |
