@@ -607,3 +607,25 @@ The bench's transient first used trapezoidal steps of up to 1 ns, which rang
 by up to 60 mV about VDD on the inverter's output and left M2's figure
 30 uV above the supply at ff_hot, so the bench now runs with gear and steps
 of at most 0.2 ns.
+
+The model bench hung at start-up in one CI run
+----------------------------------------------
+
+One clean-clone CI run stopped in the model bench's transistor response run,
+where ngspice had used 1 s of CPU in 26 minutes with both of its threads
+waiting on the Icarus shim's lock. Three other runs of the same tree passed.
+
+Cause: ngspice lowers the case of a .model line, sim_args too, and the
+model bench wrote the absolute path of tune_ctrl.vvp there. In a clone whose
+path holds a capital letter Icarus finds no file, and the shim's two threads
+then lose a wake-up and wait for each other. In development runs of a
+3 us d_cosim deck through the bench's own ngspice call from a copy of the
+project under such a path, 14 of 300 starts hung, and the other 286 ran
+with tune_ctrl's outputs held at 0 while ngspice still exited without an
+error.
+
+Fix: the bench links each sim_args file into its run folder under a
+lower-case name and gives ngspice that name, as signoff does for its own
+decks, stops before ngspice when the file is missing, and fails a run whose
+log reports that the co-simulator's ports did not match. The same 300
+starts then gave no hang and no run without the logic.

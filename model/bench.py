@@ -101,14 +101,33 @@ def deck(title, body_lines):
                       f".include {os.environ['SIGNOFF_NETLIST']}"] + kit_cells(missing) + body + [".end", ""])
 
 
+def cosim_links(folder, text):
+    """The deck with each d_cosim file linked into the run folder under a lower-case name.
+
+    ngspice lowers the case of sim_args, and where Icarus then finds no file
+    the shim's two threads can deadlock.
+    """
+
+    def link(match):
+        target = Path(match[2])
+        if not target.is_file():
+            raise BenchError(f"d_cosim's {target} is missing (make gates)")
+        place = folder / target.name.lower()
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f"{match[1]}./{place.name}"
+
+    return re.sub(r'(?im)^(\.model\s.*\bsim_args\s*=\s*\[\s*")(/[^"]+)', link, text)
+
+
 def ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(cosim_links(folder, text))
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*(Error|error):", output, re.M):
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):|mismatched XSPICE/co-simulator", output, re.M):
         raise BenchError(f"ngspice failed on {folder / name}.sp (see its log)")
     return output
 
