@@ -19,6 +19,13 @@ the bias settled (THD -83.2, -83.2 and -83.1 dBc; ``signoff sim
 sweeps/crossings.toml clock_stop_high --corner tt --samples 0``, likewise
 clock_stop_low and supply_ramp).
 
+Except for the clock-activity detector's section and the 48-sample mismatch
+set, the figures below were taken before clkdet's pulse was rebuilt from an
+RC delay. In the CI run of the rebuilt circuit the corner moved by at most
+0.07 percentage points at the CI corners and at the two crossings that CI
+runs (+3.15% at ss_cold, +4.72% at ss_cold_fast_rc and +2.59% at
+ff_hot_low_vdd).
+
 +--------------------+---------+------+-------+--------+
 | Corner             | Process | VDD  | Temp  | res,   |
 |                    |         |      |       | cap    |
@@ -930,7 +937,9 @@ Mismatch
 From ``make mismatch-response`` and ``make mismatch-tone``: fixed-seed
 mismatch samples at tt, slice1 extracted. Sigma is the samples' standard
 deviation as signoff prints it (n - 1 in the denominator). Both sets were
-run again with the master repaired.
+run again with the master repaired, and the response set once more with
+clkdet's pulse rebuilt from an RC delay (the rows below the corner's
+Bessel deviation are from the tone set before that).
 
 .. list-table::
    :header-rows: 1
@@ -945,35 +954,35 @@ run again with the master repaired.
      - row
    * - corner (%)
      - 48
-     - +0.01
-     - -0.03
-     - 2.43
-     - -5.46
-     - +4.67
+     - -0.01
+     - +0.02
+     - 2.20
+     - -5.64
+     - +3.71
      - sigma at most 2.5
    * - output offset (mV)
      - 48
      - 0.00
-     - -0.63
-     - 3.00
-     - -7.17
-     - +5.97
+     - -0.57
+     - 2.86
+     - -6.94
+     - +7.24
      - sigma at most 4
    * - passband gain (dB)
      - 48
      - -0.068
-     - -0.065
-     - 0.045
-     - -0.169
-     - +0.015
+     - -0.064
+     - 0.034
+     - -0.138
+     - +0.001
      - within +/-0.5
    * - Bessel deviation (dB)
      - 48
-     - 0.208
-     - 0.406
-     - 0.282
-     - 0.072
-     - 1.132
+     - 0.214
+     - 0.379
+     - 0.293
+     - 0.073
+     - 1.176
      - at most 0.5, nominal
    * - THD (dBc)
      - 16
@@ -1000,15 +1009,16 @@ run again with the master repaired.
      - 4.285
      - 
 
-The corner's sigma rose from 1.89% (the earlier design, 48 samples) to
-2.43%, and the offset's from 2.84 to 3.00 mV. Every device added moves the
-draws, so part of the change is the draws' own; the devices added since are
-the master's class AB stage and wide switches, its balance capacitors and
-the ota_gate drivers. At 95% confidence the true sigma is at most 1.21
-times a 48-sample estimate, 2.94% for the corner, beyond its row, and
-3.63 mV for the offset. The first 16 samples, the draws that CI takes, give
-2.02% and 2.58 mV. One sample of 48 (-5.46%) misses the +/-5% row at tt
-itself, and 15 deviate from the Bessel shape by more than 0.5 dB.
+The corner's sigma is 2.20% and the offset's 2.86 mV. With the master
+repaired and before clkdet's pulse was rebuilt the same set gave 2.43% and
+3.00 mV, and the earlier design 1.89% and 2.84 mV. Every device added moves
+the draws, so much of each change is the draws' own, and clkdet's devices
+reach neither the filter nor the master. At 95% confidence the true sigma
+is at most 1.21 times a 48-sample estimate, 2.66% for the corner, beyond
+its row, and 3.46 mV for the offset. The first 16 samples, the draws that
+CI takes, give 2.30% and 2.98 mV. One sample of 48 (-5.64%) misses the
++/-5% row at tt itself, and 11 deviate from the Bessel shape by more than
+0.5 dB.
 
 The master reaches the filter only through the gate lines, so ``make
 mismatch-split`` (``python3 -m measure.split`` on the run's folder) fits
@@ -1026,21 +1036,23 @@ its replica and slave are copies with mismatch draws of their own.
      - filter's share (%)
      - fitted slopes, vcp and vcn (% a mV)
    * - ``make mismatch-response``, 48 samples
-     - 2.43
-     - 1.43
-     - 1.96
-     - +0.333, -0.145
+     - 2.20
+     - 1.37
+     - 1.71
+     - +0.413, -0.205
    * - CI, 16 samples
-     - 2.02
-     - 1.04
+     - 2.30
+     - 1.64
      - 1.73
-     - +0.255, -0.110
+     - +0.634, -0.357
 
 AC runs of the filter copy at tt's settled gates with each line moved by
-5 mV (a development run) give +0.279 and -0.133% a mV, between the two fits.
-With those slopes the 48 samples split into 1.06% for the master and 2.01%
-for the filter. The gate lines themselves spread with a sigma of 11.2 mV
-(vcp) and 17.6 mV (vcn). The filter's share, the quads' units against the
+5 mV (a development run, before clkdet's pulse was rebuilt) give +0.279
+and -0.133% a mV, below both fits, so the fits give the master part of the
+filter's own spread that happens to follow the gate lines. With those slopes
+the earlier 48 samples split into 1.06% for the master and 2.01% for the
+filter. The gate lines themselves spread with a sigma of 10.3 mV (vcp) and
+16.4 mV (vcn). The filter's share, the quads' units against the
 replica's, the resistors and Cint, is the larger, and the aims of 1% for the
 corner and 2 mV for the offset stay open (signoff/pending, mismatch).
 

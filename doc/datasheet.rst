@@ -110,38 +110,38 @@ model bench gives the model's agreement at each corner.
      - Unit
      - Mark, run
    * - corner against 500 kHz, code 1000
-     - -0.42
-     - 0.01
-     - 3.13
+     - -0.43
+     - -0.01
+     - 3.15
      - %
      - X, row corner_frequency
    * - corner at ss_cold_fast_rc and ff_hot_low_vdd, code 1000
-     - 2.52
+     - 2.59
      - 
-     - 4.73
+     - 4.72
      - %
      - X, row corner_crossings of signoff/crossings.toml
    * - master's Req against 1/(fclk C1), at its own level, code 1000
      - -0.35
-     - -0.14
+     - -0.17
      - 0.12
      - %
      - X, noise bench
    * - corner of the model against the transistors
-     - -0.39
-     - 0.01
-     - 0.20
+     - -0.38
+     - 0.04
+     - 0.17
      - %
      - M and X, row model_agreement
    * - corner sigma, 16 mismatch samples at tt
      - 
-     - 2.02
+     - 2.30
      - 
      - %
      - X, row corner_sigma
    * - output offset sigma, 16 mismatch samples at tt
      - 
-     - 2.58
+     - 2.98
      - 
      - mV
      - X, row offset_sigma
@@ -154,18 +154,18 @@ model bench gives the model's agreement at each corner.
    * - deviation from the Bessel magnitude to 1 MHz
      - 0.21
      - 0.21
-     - 0.47
+     - 0.48
      - dB
      - X, response bench (row at tt)
    * - group-delay variation to 500 kHz
-     - 26.2
-     - 29.2
-     - 29.2
+     - 26.0
+     - 29.1
+     - 29.1
      - ns
      - X, response bench
    * - THD, 100 kHz, 0.8 Vpp output
-     - -98.4
-     - -82.2
+     - -100.9
+     - -82.3
      - -76.2
      - dBc
      - X, row thd
@@ -176,7 +176,7 @@ model bench gives the model's agreement at each corner.
      - Vpp
      - X, tone bench
    * - start-up, en to gate lines within 1%
-     - 4.71
+     - 4.72
      - 6.01
      - 6.26
      - us
@@ -347,9 +347,9 @@ The code switches binary units of C1 in both arrays of the master, about
    * - 1000
      - +0.03
      - +3.33
-     - +3.13
+     - +3.15
      - -0.81
-     - -0.42
+     - -0.43
    * - 1001
      - +1.56
      - 

@@ -196,5 +196,9 @@ the lighter logic_gates bench and KLU in tone (this table).
 An earlier CI run, with tone at 38 us on the default solver, took 142.6
 CPU-minutes. A second CI run of the same tree took 186.6 CPU-minutes and
 32.4 minutes of wall time, so the machine's own speed moves the figure by
-about 13%. On a machine of two cores the same work comes to 85 to 95
+about 13%. With clkdet's pulse rebuilt from an RC delay, whose bench now
+runs 12.6 us with gear and steps of at most 0.2 ns (about 20 s a corner), a
+clean-clone CI run took 161.3 CPU-minutes (146.1 for signoff/blatune.toml
+with its planted faults in 333 s, 14.6 for signoff/crossings.toml and 0.5
+for signoff/slice1.toml) and 30 minutes of wall time in all. On a machine of two cores the same work comes to 85 to 95
 minutes, inside CI's 120.

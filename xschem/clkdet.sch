@@ -8,8 +8,8 @@ T {each rising clk edge empties ramp through a short pulse; a clock stopped
 high or low lets pb1 charge it past the inverter threshold, and clk_ok falls} -300 -170 0 0 0.25 0.25 {}
 T {delay, 0.1 pf: late follows clk
 in an rc of about 4 ns} 40 45 0 0 0.15 0.15 {}
-T {about 37 kohm; late stays between
-the rails, unlike a differentiator} 240 45 0 0 0.15 0.15 {}
+T {about 37 kohm; late stays
+between the rails} 240 45 0 0 0.15 0.15 {}
 T {discharge, 1.5/0.15: a pulse leaves ramp a
 few mv above vss at ff_hot, so the turn-off
 charge of the gate never pulls it below} 440 45 0 0 0.15 0.15 {}

@@ -24,29 +24,29 @@ Marks: X, a whole-circuit or slice bench on the extracted slice1 (Magic, capacit
 
 | Row | Limit | tt | ss_cold | ff_hot | Mark | Run |
 |---|---|---|---|---|---|---|
-| THD, 100 kHz, 0.8 Vpp (dBc) | <= -60 | -82.2 | -98.4 | -76.2 | X | CI |
+| THD, 100 kHz, 0.8 Vpp (dBc) | <= -60 | -82.3 | -100.9 | -76.2 | X | CI |
 | THD under mismatch, worst of 16 samples (dBc) | <= -60 | -75.7 |  |  | X | `make mismatch-tone` |
 | output amplitude of the tone (Vpp) | >= 0.8 | 0.809 | 0.813 | 0.803 | X | CI |
-| corner against 500 kHz (%) | +/-5 | +0.01 | +3.13 | -0.42 | X | CI |
-| corner at ss_cold_fast_rc and ff_hot_low_vdd (%) | +/-5 | +4.73, +2.52 |  |  | X | CI, crossings |
-| master's Req against 1/(fclk C1), at its own level (%) | +/-0.3 (aim) | -0.14 | -0.35 | +0.12 | X | CI, noise |
-| model's corner against the transistors' (%) | +/-2 | +0.01 | +0.20 | -0.39 | M, X | CI, model bench |
-| corner sigma, 16 samples (%) | <= 2.5 | 2.02 |  |  | X | CI |
-| corner sigma, 48 samples (%) | <= 2.5 | 2.43 |  |  | X | `make mismatch-response` |
-| corner sigma split, master's and filter's shares, 48 samples (%) |  | 1.43, 1.96 |  |  | X | `make mismatch-split` |
-| output offset sigma, 16 samples (mV) | <= 4 | 2.58 |  |  | X | CI |
-| output offset sigma, 48 samples (mV) | <= 4 | 3.00 |  |  | X | `make mismatch-response` |
+| corner against 500 kHz (%) | +/-5 | -0.01 | +3.15 | -0.43 | X | CI |
+| corner at ss_cold_fast_rc and ff_hot_low_vdd (%) | +/-5 | +4.72, +2.59 |  |  | X | CI, crossings |
+| master's Req against 1/(fclk C1), at its own level (%) | +/-0.3 (aim) | -0.17 | -0.35 | +0.12 | X | CI, noise |
+| model's corner against the transistors' (%) | +/-2 | +0.04 | +0.17 | -0.38 | M, X | CI, model bench |
+| corner sigma, 16 samples (%) | <= 2.5 | 2.30 |  |  | X | CI |
+| corner sigma, 48 samples (%) | <= 2.5 | 2.20 |  |  | X | `make mismatch-response` |
+| corner sigma split, master's and filter's shares, 48 samples (%) |  | 1.37, 1.71 |  |  | X | `make mismatch-split` |
+| output offset sigma, 16 samples (mV) | <= 4 | 2.98 |  |  | X | CI |
+| output offset sigma, 48 samples (mV) | <= 4 | 2.86 |  |  | X | `make mismatch-response` |
 | passband gain (dB) | +/-0.5 | -0.07 | -0.04 | -0.13 | X | CI |
-| deviation from the Bessel magnitude (dB) | <= 0.5 | 0.21 | 0.47 | 0.34 | X | CI (row at tt) |
-| group-delay variation to 500 kHz (ns) |  | 29.2 | 26.2 | 28.8 | X | CI |
+| deviation from the Bessel magnitude (dB) | <= 0.5 | 0.21 | 0.48 | 0.34 | X | CI (row at tt) |
+| group-delay variation to 500 kHz (ns) |  | 29.1 | 26.0 | 28.8 | X | CI |
 | supply power (mW) | <= 7 | 3.36 | 2.99 | 3.72 | X | CI (row at tt) |
 | supply current with en low, clock running (uA) | <= 1 at tt | 0.0023 |  | 0.0124 | X | CI, powerdown (tune_ctrl's gates) |
-| start-up (us) | <= 40 | 6.01 | 6.26 | 4.71 | X | CI |
+| start-up (us) | <= 40 | 6.01 | 6.26 | 4.72 | X | CI |
 | reset release after en (clocks) |  | 26 | 30 | 24 | X | CI, tone |
 | ready after the release (clocks) | 128 | 128 | 128 | 128 | X | CI, tone |
 | ready after the release, tune_ctrl's gates (clocks) | 128 | 128 | 128 | 128 | S | CI, logic_gates |
 | the same on a 10 us supply ramp with en high (clocks) | 128 | 128 | 128 | 128 | S | CI, logic_gates |
-| rst against rstb at the release, gates, supply up and on the ramp (ns) | <= 1 | 0.035, 0.051 | 0.16, 0.16 | 0.039, 0.058 | S | CI, logic_gates |
+| rst against rstb at the release, gates, supply up and on the ramp (ns) | <= 1 | 0.036, 0.054 | 0.16, 0.16 | 0.038, 0.058 | S | CI, logic_gates |
 | op-amp differential phase margin (deg) | >= 55 | 61.4 | 65.5 | 59.1 | X | CI |
 | op-amp common-mode phase margin, AC (deg) | >= 50 | 71.2 | 94.4 | 70.1 | X | CI |
 | op-amp common-mode margin from a step, estimate (deg) |  | 68.7 | 67.1 | 69.6 | X | CI |
@@ -73,7 +73,7 @@ The 16 mismatch samples of CI are the first 16 of the 48-sample set, with the sa
 
 slice1, INT1 with the master's replica quad, drawn by `layout/slice1.tcl` (204 x 154 um): the op amp on the left with its halves mirrored, the quads, lead devices and resistors in the middle, and the integrating capacitors in quarters on the right. It passes the kit's KLayout DRC and Magic's full rules and matches its schematic in netgen (`signoff run signoff/slice1.toml`).
 
-CI took 29 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 24.4 minutes of wall time and 149.6 CPU-minutes for signoff/blatune.toml (its three planted faults 245 s), 3.3 and 14.5 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 164.6 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The 19 response runs take 71 of those minutes, the noise bench 27, the model bench 15, logic_gates 13 and tone 13 (doc/simulation.rst has every bench). A second clean-clone run of the same tree took 186.6 CPU-minutes and 32 minutes, because the machine's speed varies. No run took more than 9.4 minutes among eight side by side (noise). signoff/blatune.toml and signoff/slice1.toml end in SIGNOFF PASS, and signoff/crossings.toml in SIGNOFF OPEN, whose one failed row (gate_headroom) is listed in signoff/pending with the fifth-order version, the open findings of the design review and the CPU budget.
+CI took 30 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 25.5 minutes of wall time and 146.1 CPU-minutes for signoff/blatune.toml (its three planted faults 333 s), 3.4 and 14.6 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 161.3 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The response runs take most of them (doc/simulation.rst has every bench). Earlier clean-clone runs of the tree before clkdet's pulse was rebuilt took 164.6 and 186.6 CPU-minutes, because the machine's speed varies. No run took more than about 7 minutes among eight side by side (noise). signoff/blatune.toml and signoff/slice1.toml end in SIGNOFF PASS, and signoff/crossings.toml in SIGNOFF OPEN, whose one failed row (gate_headroom) is listed in signoff/pending with the fifth-order version, the open findings of the design review and the CPU budget.
 
 ## Set-up and use
 
