@@ -26,8 +26,8 @@ def spread(nets, terminals):
 def held_peak(time, voltage, start, hold, steps=10):
     """The largest voltage that lasts at least hold seconds after start.
 
-    The waveform is taken linearly between the simulated points, which never
-    reads lower than the largest of the terminal pairs it bounds.
+    The spread is taken linearly between the simulated points, which never
+    reads below the largest terminal pair between those points.
     """
     if hold <= 0:
         raise MeasureError("the hold time must be positive")

@@ -426,13 +426,13 @@ def test_stress_needs_devices_and_a_hold_inside_the_run():
 def test_stress_command_prints_figures(tmp_path, monkeypatch, capsys):
     time = uneven_time(40e-9, step=0.02e-9)
     vdd = np.full_like(time, 1.8)
-    pulse = -trapezoid(time, 1.0, 20e-9, 2e-9) + trapezoid(time, 0.3, 30e-9, 0.05e-9)
+    pulse = -trapezoid(time, 1.0, 20e-9, 2e-9) - trapezoid(time, 1.3, 30e-9, 0.1e-9, edge=0.01e-9)
     write_wrdata(tmp_path / "stress.dat", time, vdd, pulse)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["stress", "--nets", "vdd,pulse", "--device", "M1:vdd,pulse", "--device", "M2:pulse,vss"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["stress_v"]) == pytest.approx(2.8, abs=2e-4)
-    assert float(printed["stress_peak_v"]) == pytest.approx(2.8, abs=2e-4)
+    assert float(printed["stress_peak_v"]) == pytest.approx(3.1, abs=2e-4)
 
 
 @pytest.mark.parametrize("name", ["garbled.dat", "truncated.dat", "missing.dat"])
