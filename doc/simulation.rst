@@ -200,5 +200,7 @@ about 13%. With clkdet's pulse rebuilt from an RC delay, whose bench now
 runs 12.6 us with gear and steps of at most 0.2 ns (about 20 s a corner), a
 clean-clone CI run took 161.3 CPU-minutes (146.1 for signoff/blatune.toml
 with its planted faults in 333 s, 14.6 for signoff/crossings.toml and 0.5
-for signoff/slice1.toml) and 30 minutes of wall time in all. On a machine of two cores the same work comes to 85 to 95
+for signoff/slice1.toml) and 30 minutes of wall time in all, and a second
+run of the same circuits 242.2 CPU-minutes and 44 minutes, on a machine
+that ran its Python tests in 95 s against 53 s. On a machine of two cores the same work comes to 85 to 95
 minutes, inside CI's 120.

@@ -73,7 +73,7 @@ The 16 mismatch samples of CI are the first 16 of the 48-sample set, with the sa
 
 slice1, INT1 with the master's replica quad, drawn by `layout/slice1.tcl` (204 x 154 um): the op amp on the left with its halves mirrored, the quads, lead devices and resistors in the middle, and the integrating capacitors in quarters on the right. It passes the kit's KLayout DRC and Magic's full rules and matches its schematic in netgen (`signoff run signoff/slice1.toml`).
 
-CI took 30 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 25.5 minutes of wall time and 146.1 CPU-minutes for signoff/blatune.toml (its three planted faults 333 s), 3.4 and 14.6 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 161.3 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The response runs take most of them (doc/simulation.rst has every bench). Earlier clean-clone runs of the tree before clkdet's pulse was rebuilt took 164.6 and 186.6 CPU-minutes, because the machine's speed varies. No run took more than about 7 minutes among eight side by side (noise). signoff/blatune.toml and signoff/slice1.toml end in SIGNOFF PASS, and signoff/crossings.toml in SIGNOFF OPEN, whose one failed row (gate_headroom) is listed in signoff/pending with the fifth-order version, the open findings of the design review and the CPU budget.
+CI took 30 minutes on 8 cores on a clean clone (`.ci/run`: build and tests about a minute, then the three sign-offs), against its aim of 30. It printed 25.5 minutes of wall time and 146.1 CPU-minutes for signoff/blatune.toml (its three planted faults 333 s), 3.4 and 14.6 for signoff/crossings.toml and 0.2 and 0.5 for signoff/slice1.toml: 161.3 CPU-minutes in all, against a budget of 110 that stays open in signoff/pending. The response runs take most of them (doc/simulation.rst has every bench). A second clean-clone run of the same circuits took 242.2 CPU-minutes and 44 minutes, with its Python tests at 95 s against 53 s, and earlier runs of the tree before clkdet's pulse was rebuilt took 164.6 and 186.6, because the machine's speed varies. No run took more than 11.3 minutes among eight side by side (noise, in the slower run), against the 30-minute time-out. signoff/blatune.toml and signoff/slice1.toml end in SIGNOFF PASS, and signoff/crossings.toml in SIGNOFF OPEN, whose one failed row (gate_headroom) is listed in signoff/pending with the fifth-order version, the open findings of the design review and the CPU budget.
 
 ## Set-up and use
 
